@@ -1,0 +1,38 @@
+milan_ota third harmonic of one input pair at 10 mV peak and 10 Hz
+
+* BIAS
+vsup vdd 0 {vdd}
+iref vbp 0 10n
+xrefp vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+iren vdd vbn 10n
+xrefn vbn vbn 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* INPUTS
+* Pair A sees 10 mV peak differential, pair B rests at vcm.
+vcm vcm 0 {vcm}
+vinp inap vcm sin(0 5m 10)
+vinn inan vcm sin(0 -5m 10)
+
+* OTA INTO A SHORT
+xdut vdd 0 inap inan vcm vcm outp outn vcm vbp vbn milan_ota
+vshortp outp vcm 0
+vshortn outn vcm 0
+
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+set num_threads=1
+
+* Two periods settle, the third is analysed.
+tran 20u 300m 200m 20u
+linearize
+let iout = i(vshortp) - i(vshortn)
+let phase = 2 * pi * 10 * (time - 200m)
+let c1 = mean(iout * cos(phase))
+let s1 = mean(iout * sin(phase))
+let c3 = mean(iout * cos(3 * phase))
+let s3 = mean(iout * sin(3 * phase))
+let hd3_dbc = 10 * log10((c3^2 + s3^2) / (c1^2 + s1^2))
+echo "hd3_dbc = $&hd3_dbc"
+.endc
+.end

@@ -1,0 +1,390 @@
+"""Trimmed benches of the MILAN core, run by signoff as command benches (python3 -m milan.bench NAME)."""
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, spice
+
+ROOT = Path.cwd()
+CODES = range(16)
+# Currents here are nanoamperes, so the absolute tolerances sit well below the default.
+# With the defaults the ladder's start-up stopped on 'timestep too small' at the input node.
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
+SWEEP = "ac dec 100 1 200"
+BAND = "ac lin 21 59 61"
+
+
+@dataclass
+class Corner:
+    vdd: float
+    vddd: float
+    vcm: float
+    temp: float
+    header: str
+    netlist: str
+    folder: Path
+
+    @classmethod
+    def from_env(cls):
+        def need(name):
+            value = os.environ.get(name)
+            if not value:
+                raise SystemExit(f"{name} is not set; run this bench through signoff")
+            return value
+        return cls(float(need("SIGNOFF_VDD")), float(need("SIGNOFF_VDDD")), float(need("SIGNOFF_VCM")),
+                   float(need("SIGNOFF_TEMP")), need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"),
+                   Path(need("SIGNOFF_DIR")))
+
+
+def bits(code, vddd):
+    return [vddd if (code >> k) & 1 else 0.0 for k in range(4)]
+
+
+def preamble(corner, title, levels=("milan_ladder", "milan_core")):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in levels]
+    lines += [OPTIONS, ""]
+    return "\n".join(lines)
+
+
+def enable(corner, en):
+    """Enable source: high, low, or rising with a 1 us edge at 1 ms."""
+    if en == "rise":
+        return f"pwl(0 0 1m 0 1.001m {corner.vddd})"
+    return f"{corner.vddd if en else 0}"
+
+
+def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
+    """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
+    t = bits(code, corner.vddd)
+    return f"""
+vdd vdd 0 {corner.vdd}
+vddd vddd 0 {corner.vddd}
+vcm vcm 0 {corner.vcm}
+vsig sig 0 {signal}
+esp srcp vcm sig 0 0.5
+esn srcn vcm sig 0 -0.5
+rsp srcp inp 10k
+rsn srcn inn 10k
+clp outp 0 2p
+cln outn 0 2p
+ven en_a 0 {enable(corner, en)}
+vhcm hold_cm 0 {corner.vddd if hold else 0}
+vhdm hold_dm 0 {corner.vddd if hold else 0}
+vt0 trim0 0 {t[0]}
+vt1 trim1 0 {t[1]}
+vt2 trim2 0 {t[2]}
+vt3 trim3 0 {t[3]}
+xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
+"""
+
+
+def set_code(code, vddd):
+    return "\n".join(f"alter vt{k} dc={v}" for k, v in enumerate(bits(code, vddd)))
+
+
+def sweep_codes(prefix, vddd, band=False):
+    lines = []
+    for code in CODES:
+        lines += [set_code(code, vddd), SWEEP, "let h = mag(v(outp)-v(outn))",
+                  f"wrdata {prefix}_{code}.txt h"]
+        if band:
+            lines += [BAND, "let h = mag(v(outp)-v(outn))", f"wrdata {prefix}_band_{code}.txt h"]
+    return "\n".join(lines)
+
+
+def edges_of(folder, prefix):
+    edges = []
+    for code in CODES:
+        freq, mag = spice.table(folder / f"{prefix}_{code}.txt", 1)
+        edges.append(measure.edge_hz(freq, mag))
+    return edges
+
+
+def trim(corner):
+    """Trim code chosen at 27 C: the edge nearest 45 Hz, from the core's .ac at every code."""
+    folder = corner.folder / "trim"
+    deck = preamble(corner, "MILAN trim search") + fixture(corner, 0)
+    deck += f".control\noption temp=27\n{sweep_codes('trim', corner.vddd)}\n.endc\n.end\n"
+    spice.run(deck, folder, "trim")
+    edges = edges_of(folder, "trim")
+    code = measure.choose_code(edges)
+    print(f"trim_code = {code}")
+    print(f"trim_edge_hz = {edges[code]:.4g}")
+    return code
+
+
+def ac(corner):
+    """Edge and rejection at the row's temperature with the code chosen at 27 C, in one run."""
+    folder = corner.folder
+    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, 0) + ".control\n"
+    if corner.temp == 27:
+        deck += "option temp=27\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
+        trim_prefix = "row"
+    else:
+        deck += "option temp=27\n" + sweep_codes("trim", corner.vddd) + "\n"
+        deck += f"option temp={corner.temp}\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
+        trim_prefix = "trim"
+    deck += ".endc\n.end\n"
+    spice.run(deck, folder, "ac")
+    edges = edges_of(folder, trim_prefix)
+    code = measure.choose_code(edges)
+    freq, mag = spice.table(folder / f"row_{code}.txt", 1)
+    band_freq, band_mag = spice.table(folder / f"row_band_{code}.txt", 1)
+    ref = measure.gain_at(freq, mag, 10.0)
+    print(f"trim_code = {code}")
+    print(f"f3db_hz = {measure.edge_hz(freq, mag):.5g}")
+    print(f"rej60_db = {measure.db(ref / measure.gain_at(band_freq, band_mag, 60.0)):.5g}")
+    print(f"rej59_61_db = {measure.band_rejection_db(band_freq, band_mag, ref, 59.0, 61.0):.5g}")
+    print(f"gain10_db = {measure.db(ref):.4g}")
+
+
+def noise(corner):
+    code = trim(corner)
+    deck = preamble(corner, "MILAN input-referred noise") + fixture(corner, code)
+    deck += """.control
+noise v(outp,outn) vsig dec 20 0.5 40
+setplot noise2
+let irn = inoise_total
+wrdata irn.txt irn
+.endc
+.end
+"""
+    spice.run(deck, corner.folder, "noise")
+    data = np.loadtxt(corner.folder / "irn.txt", ndmin=2)
+    if data.shape != (1, 2) or not np.isfinite(data[0, 1]) or data[0, 1] <= 0:
+        raise spice.SimulationError("inoise_total missing or not positive")
+    print(f"irn_uvrms = {data[0, 1] * 1e6:.4g}")
+
+
+def hd3(corner):
+    code = trim(corner)
+    stop, start = 0.45, 0.25
+    deck = preamble(corner, "MILAN third harmonic at 10 Hz") + fixture(corner, code, "sin(0 10m 10)")
+    deck += f""".control
+tran 20u {stop} 0 20u
+let vo = v(outp)-v(outn)
+wrdata hd3_20.txt vo
+alter @vsig[sin] = [ 0 15m 10 ]
+tran 20u {stop} 0 20u
+let vo = v(outp)-v(outn)
+wrdata hd3_30.txt vo
+.endc
+.end
+"""
+    spice.run(deck, corner.folder, "hd3")
+    for name, file in (("hd3_dbc", "hd3_20.txt"), ("hd3_30mvpp_dbc", "hd3_30.txt")):
+        t, vo = spice.table(corner.folder / file, 1)
+        print(f"{name} = {measure.hd3_dbc(t, vo, 10.0, start):.4g}")
+
+
+def supply_current(corner, en, hold, name, scale):
+    """Mean current drawn from vdd, vddd and vcm together, from a transient."""
+    code = trim(corner)
+    deck = preamble(corner, f"MILAN supply current, enable {'high' if en else 'low'}")
+    deck += fixture(corner, code, en=en, hold=hold)
+    deck += """.control
+tran 20u 30m 0 50u
+wrdata idd.txt i(vdd) i(vddd) i(vcm)
+.endc
+.end
+"""
+    spice.run(deck, corner.folder, "supply")
+    t, *currents = spice.table(corner.folder / "idd.txt", 3)
+    total = sum(abs(measure.mean_current(t, i, 0.01, 0.03)) for i in currents)
+    print(f"{name} = {total * scale:.4g}")
+
+
+def supply(corner):
+    supply_current(corner, True, False, "idd_ua", 1e6)
+
+
+def powerdown(corner):
+    supply_current(corner, False, True, "ipd_na", 1e9)
+
+
+# Grounded capacitance a side outside each OTA, as in the ladder, for the loop-gain bench.
+# The floating capacitors are left out because less capacitance is the harder case.
+NODE_LOADS = {"n1": "198.61u", "l2": "170.44u", "n3": "194.88u", "l4": "143.24u", "n5": "19.95u"}
+
+
+def bias_only(corner, code, en=True):
+    """Level shifters and bias as in the core, without the ladder."""
+    t = bits(code, corner.vddd)
+    return f"""
+vdd vdd 0 {corner.vdd}
+vddd vddd 0 {corner.vddd}
+vcm vcm 0 {corner.vcm}
+ven en_a 0 {enable(corner, en)}
+vt0 trim0 0 {t[0]}
+vt1 trim1 0 {t[1]}
+vt2 trim2 0 {t[2]}
+vt3 trim3 0 {t[3]}
+xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
+xst0 vdd vddd 0 trim0 trim0_h trim0_hb milan_shift
+xst1 vdd vddd 0 trim1 trim1_h trim1_hb milan_shift
+xst2 vdd vddd 0 trim2 trim2_h trim2_hb milan_shift
+xst3 vdd vddd 0 trim3 trim3_h trim3_hb milan_shift
+xbias vdd 0 en_a_h trim0_h trim1_h trim2_h trim3_h vbp vbn milan_bias
+xwbp vbp 0 cparasitic c=150f
+xwbn vbn 0 cparasitic c=150f
+"""
+
+
+def cmfb(corner):
+    """Phase margin of each OTA's common-mode loop, opened at the CMFB amplifier's output."""
+    code = trim(corner)
+    cell, _ = netlist.open_cmfb(Path(corner.netlist).read_text())
+    deck = preamble(corner, "MILAN common-mode loop gain", levels=()) + cell + bias_only(corner, code)
+    control = []
+    for node, side in NODE_LOADS.items():
+        deck += f"""xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp vbn cmo_{node} cmg_{node} milan_ota_open
+vinj_{node} cmg_{node} cmo_{node} dc 0 ac 0
+xcp_{node} {node}p 0 cap_cmim w={side} l={side}
+xcn_{node} {node}n 0 cap_cmim w={side} l={side}
+"""
+    deck += "cload_p n5p 0 2p\ncload_n n5n 0 2p\n"
+    for node in NODE_LOADS:
+        control += [f"alter vinj_{other} ac=0" for other in NODE_LOADS if other != node]
+        control += [f"alter vinj_{node} ac=1", "ac dec 20 0.1 100meg",
+                    f"let loop = -v(cmo_{node})/v(cmg_{node})", f"wrdata loop_{node}.txt loop"]
+    deck += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    spice.run(deck, corner.folder, "cmfb")
+    margins = {}
+    for node in NODE_LOADS:
+        freq, loop = spice.table(corner.folder / f"loop_{node}.txt", 1)
+        margins[node] = measure.phase_margin_deg(freq, loop)
+        print(f"pm_{node}_deg = {margins[node]:.4g}")
+    print(f"pm_deg = {min(margins.values()):.4g}")
+
+
+def start_time(corner, deck, name, floor):
+    deck += """.control
+tran 20u 40m 0 20u
+let idd = -i(vdd)
+wrdata idd.txt idd
+.endc
+.end
+"""
+    folder = corner.folder / name
+    spice.run(deck, folder, name)
+    t, idd = spice.table(folder / "idd.txt", 1)
+    final = measure.mean_current(t, idd, 0.035, 0.04)
+    if final < floor:
+        # A core that never left its zero-current state settles at once on leakage; count it
+        # as not started within the record, which fails the row.
+        print(f"{name}: supply current {final * 1e9:.3g} nA at the end, below {floor * 1e9:.3g} nA")
+        return (t[-1] - 1e-3) * 1e3
+    return measure.settle_time(t, idd, 1e-3, 0.02, final) * 1e3
+
+
+def startup(corner):
+    """Enable to supply current within 2 % of its final value: bias alone, then with the ladder.
+
+    The bias alone draws about 60 nA and the core about 600 nA once running, and a few nA
+    before; 20 nA and 200 nA are the least final currents taken as started.
+    """
+    code = trim(corner)
+    alone = start_time(corner, preamble(corner, "MILAN bias start-up", levels=()) +
+                       bias_only(corner, code, en="rise"), "alone", 20e-9)
+    loaded = start_time(corner, preamble(corner, "MILAN bias start-up with its OTAs") +
+                        fixture(corner, code, en="rise", hold=True), "loaded", 200e-9)
+    print(f"t_start_bias_ms = {alone:.4g}")
+    print(f"t_start_loaded_ms = {loaded:.4g}")
+    print(f"t_start_ms = {max(alone, loaded):.4g}")
+
+
+COSIM = ROOT / "build" / "cosim" / "milan_seq_cosim.so"
+EN_AT = 1e-3
+
+
+def whole(corner, code, signal):
+    """Core and sequencer, en rising at 1 ms, clock at 1 kHz, both through 1 kohm with 200 ns edges."""
+    if not COSIM.exists():
+        raise SystemExit(f"{COSIM} is missing; run make cosim first")
+    t = bits(code, corner.vddd)
+    return f"""
+vdd vdd 0 {corner.vdd}
+vddd vddd 0 {corner.vddd}
+vcm vcm 0 {corner.vcm}
+ven en_s 0 pwl(0 0 {EN_AT} 0 {EN_AT + 200e-9} {corner.vddd})
+vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
+ren en_s en 1k
+rclk clk_s clk 1k
+xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
+{signal}
+esp srcp vcm sig 0 0.5
+esn srcn vcm sig 0 -0.5
+rsp srcp inp 10k
+rsn srcn inn 10k
+clp outp 0 2p
+cln outn 0 2p
+vt0 trim0 0 {t[0]}
+vt1 trim1 0 {t[1]}
+vt2 trim2 0 {t[2]}
+vt3 trim3 0 {t[3]}
+xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
+"""
+
+
+def whole_deck(corner, code, title, signal, stop):
+    deck = preamble(corner, title, levels=("milan_ladder", "milan_core", "milan_seq_dig"))
+    deck += whole(corner, code, signal)
+    deck += f""".control
+tran 50u {stop} 0 50u
+let vo = v(outp)-v(outn)
+wrdata whole.txt vo v(ready)
+.endc
+.end
+"""
+    return deck
+
+
+def wake(corner):
+    """Ready time after en, and the output's distance from its settled value when ready rises."""
+    code = trim(corner)
+    stop = EN_AT + 0.26
+    deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", "vsig sig 0 dc 10m", stop)
+    spice.run(deck, corner.folder, "wake")
+    t, vo, ready = spice.table(corner.folder / "whole.txt", 2)
+    t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
+    settled = measure.mean_current(t, vo, EN_AT + 0.23, stop)
+    error = abs(np.interp(t_ready, t, vo) - settled)
+    print(f"ready_ms = {(t_ready - EN_AT) * 1e3:.5g}")
+    print(f"settle_err_mv = {error * 1e3:.4g}")
+    print(f"settled_mv = {settled * 1e3:.5g}")
+
+
+def func(corner):
+    """Wake through the sequencer, then a 10 Hz and a 60 Hz tone of 10 mV peak each."""
+    code = trim(corner)
+    start, window, stop = 0.125, 0.3, 0.5
+    signal = (f"vsig10 sig mid sin(0 10m 10 {start})\n"
+              f"vsig60 mid 0 sin(0 10m 60 {start})")
+    deck = whole_deck(corner, code, "MILAN whole circuit, 10 Hz and 60 Hz tones", signal, stop)
+    spice.run(deck, corner.folder, "func")
+    t, vo, ready = spice.table(corner.folder / "whole.txt", 2)
+    t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
+    if t_ready > start:
+        raise measure.MeasureError("ready rose after the tones started")
+    a10, a60 = measure.tone_amplitudes(t, vo, [10.0, 60.0], window, 10.0)
+    print(f"ready_ms = {(t_ready - EN_AT) * 1e3:.5g}")
+    print(f"rej60_db = {measure.db(a10 / a60):.4g}")
+
+
+BENCHES = {"ac": ac, "noise": noise, "hd3": hd3, "supply": supply, "powerdown": powerdown,
+           "cmfb": cmfb, "startup": startup, "wake": wake, "func": func}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m milan.bench {{{','.join(BENCHES)}}}")
+    corner = Corner.from_env()
+    BENCHES[argv[1]](corner)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,72 @@
+# Design failures
+
+Each failure met while building MILAN, with its cause and fix.
+
+## Sequencer hold lines started low in co-simulation
+hold_cm and hold_dm sat at 0 until the first clock edge, because the compiled model sees no falling edge on en at time zero and so never applies the asynchronous reset. The co-simulation wrapper now starts both hold flops at 1 in an initial block. The product RTL is unchanged, since en must be low while vddd ramps up.
+
+## vlnggen wrote a library named ".so"
+vlnggen names its output after an argument ending in .v, so with .sv sources it wrote a bare ".so". The make rule renames it, and fails with the vlnggen log when it is missing.
+
+## d_cosim warned of an impossible output delay
+A d_cosim delay of 100 ns is shorter than the first time step. The delay is now 200 ns.
+
+## Ladder operating point took minutes and failed
+The first OTA cell held 507 transistors (every mirror built from 0.15 um units in long series
+strings). One OTA took 14 s to reach its operating point, and the ladder's gmin and source
+stepping both failed and fell back to a transient operating point of several minutes per trim
+code. The cell was rebuilt with 76 transistors: ratios are set by fingers of equal width in
+one device, and area for flicker noise comes from wider stacks of eight. The ladder's
+operating point now converges by gmin stepping in about a second.
+
+## Mirror ratios moved with device width
+Dividing mirrors sized by width alone (a 1.5 um diode against a 0.15 um sink, then 14 um
+against 1 um) gave Gm of 28 nS and 5 nS where 20 nS was meant, because this kit's weak-inversion
+current per width depends strongly on width below a few micrometres. The diode is now eleven
+fingers of the sink's own width (ng = 11), and Gm is 19.5 nS.
+
+## Trim out of range at ff
+With a division of ten, Gm at tt was 7% high and the ff corner chose code 0 with its edge still
+at 47.1 Hz. The division is now eleven, which puts code 7 at tt.
+
+## Start-up stopped on 'timestep too small' at the input node
+With the ladder loaded on the bias and the inputs fed through 10 kohm, the transient stopped
+when the level shifter flipped en_a. It ran with 1 ohm sources or with the reset switches open.
+Tighter absolute tolerances (abstol 1e-13 A, vntol 0.1 uV), which suit nanoampere branches,
+cured it; every bench now uses them.
+
+## Loop-gain bench opened the CMFB diode itself
+The stability bench moved every gate on cmfb whose drain was not cmfb, which also cut the lower
+devices of the CMFB diode stack. It now follows the diode stack down from cmfb and moves only
+the gates outside it.
+
+## A planted start-up fault hung the simulator
+A patch that moved the start-up kick device onto vpc left the bias transient creeping at
+femtosecond steps near 31 ms instead of failing the row. That patch was dropped; the planted
+circuit fault is now a missing vbp power-down clamp, aimed at the power-down bench.
+
+## Bias (first cut)
+- A single 50 um PMOS finger in the beta multiplier is outside the model's range and ran the
+  core 2.5 times low. The core devices are now 1 um fingers, like the output legs.
+- The leg-to-core ratio moved from 0.48 to 0.70 across corners between 10 um and 1 um fingers
+  (narrow-width effect). With 1 um fingers throughout it is exactly 1/50.
+- Long NMOS mirrors lost about 20% of their current over a 0.5 V drain swing, so the vbp copy
+  tracked vdd. The NMOS mirrors are cascoded, and vbp now matches vbn within 1%.
+- Power-down current was 13.7 nA at ff, 70 C, because long NMOS have the lowest threshold in
+  this kit. Off devices are now stacked minimum-length NMOS, and the core sits on a switched
+  supply. It is now 1.85 nA.
+- Start-up took 7.7 ms at ss, because a one-shot kick was too short for the 35 pF on vpc. The
+  kick is now a weak PMOS into vnc, ended by two legs charging a 150 fF capacitor.
+
+## Noise row missed
+The input-referred noise from 0.5 to 40 Hz is 53.8 uVrms at tt and 55.9 uVrms at ff, 70 C,
+against 40 uVrms. Attempts so far, each measured on the OTA alone and then in the core:
+1. Output sources of 0.3 um by 20 um and sinks of 0.15 um by 80 um: 150 uVrms in the core at tt,
+   dominated by flicker noise of the output branches.
+2. Sinks of 2 um by 80 um and output sources of 4 um by 80 um (320 um2): 53.8 uVrms at tt. The
+   OTA noise factor is 14.9 at 10 Hz and 6.4 white.
+3. A 2:1 doublet with a division of fifteen: the OTA's integrated input noise fell by 21%, but
+   HD3 of one pair at ss, 0 C rose to -55.1 dBc, too close to the row. Not kept.
+The white part is the shot noise of 1.8 nA output branches in weak inversion. The next step is
+output branches at an inversion coefficient of 2 or more, or a push-pull output that carries
+signal in both the sink and the source.
