@@ -20,14 +20,16 @@ covers it in this project.
        10 Hz, because OTA1, OTA2 and OTA4 add in phase at 10 Hz.
      - row fails
      - Each input pair is linearised to at least twice the linear range of a plain pair.
-     - OTA HD3 at ss, 0 C in doc/ota.md; rows ``hd3`` and ``hd3_30mvpp`` (bench ``hd3``).
+     - OTA HD3 at ss, 0 C in milan_ota characterisation, Results; rows ``hd3`` and
+       ``hd3_30mvpp`` (bench ``hd3``).
    * - D2
      - The output branches after current division set the noise; at 12 nS and ff, 70 C the
        noise reaches 36 to 48 uVrms.
      - row at risk
      - Gm of 20 nS (404 pF a side), output-branch devices at an inversion coefficient of 2 or
        more, OTA noise factor at most 5.
-     - OTA noise factor at ff, 70 C in doc/ota.md; row ``noise`` (bench ``noise``).
+     - OTA noise factor at ff, 70 C in milan_ota characterisation, Results; row ``noise``
+       (bench ``noise``).
    * - D3
      - Control lines high at vddd = 1.08 V into logic on vdd = 1.32 V leave PMOS devices
        partly on (15 to 200 nA) and set a wrong trim factor.
@@ -47,7 +49,8 @@ covers it in this project.
        first asked.
      - minor
      - Every tail holds VDSsat plus 50 mV at ss, 1.08 V, 0 C.
-     - OTA operating point at ss, 1.08 V, 0 C in doc/ota.md; row ``edge`` at 0 C.
+     - OTA operating point at ss, 1.08 V, 0 C in milan_ota characterisation, Results; row
+       ``edge`` at 0 C.
    * - D6
      - Sixteen equal steps from 0.78 to 1.30 put code 8 at 1.057 and leave 3.7 % spare at ff.
      - minor

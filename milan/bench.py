@@ -51,35 +51,48 @@ def preamble(corner, title, levels=("milan_ladder", "milan_core")):
 
 
 def enable(corner, en):
-    """Enable source: high, low, or rising with a 1 us edge at 1 ms."""
+    """Enable source: high, low, or rising at 1 ms in 200 ns, as the sequencer's output bridge drives en_a.
+
+    With a 1 us edge every start-up transient stopped on 'timestep too small' 0.3 us into the edge,
+    whatever the tolerances, integration method or iteration limit.
+    """
     if en == "rise":
-        return f"pwl(0 0 1m 0 1.001m {corner.vddd})"
+        return f"pwl(0 0 1m 0 1.0002m {corner.vddd})"
     return f"{corner.vddd if en else 0}"
 
 
-def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
-    """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
-    t = bits(code, corner.vddd)
+def supplies(corner):
     return f"""
 vdd vdd 0 {corner.vdd}
 vddd vddd 0 {corner.vddd}
 vcm vcm 0 {corner.vcm}
-vsig sig 0 {signal}
-esp srcp vcm sig 0 0.5
+"""
+
+
+def trim_pins(corner, code):
+    t = bits(code, corner.vddd)
+    return "".join(f"vt{k} trim{k} 0 {v}\n" for k, v in enumerate(t))
+
+
+def driven_core(corner, code):
+    """The core fed through 10 kohm a side from the source on sig, with 2 pF a side at the output."""
+    return f"""esp srcp vcm sig 0 0.5
 esn srcn vcm sig 0 -0.5
 rsp srcp inp 10k
 rsn srcn inn 10k
 clp outp 0 2p
 cln outn 0 2p
+{trim_pins(corner, code)}xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
+"""
+
+
+def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
+    """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
+    return supplies(corner) + f"""vsig sig 0 {signal}
 ven en_a 0 {enable(corner, en)}
 vhcm hold_cm 0 {corner.vddd if hold else 0}
 vhdm hold_dm 0 {corner.vddd if hold else 0}
-vt0 trim0 0 {t[0]}
-vt1 trim1 0 {t[1]}
-vt2 trim2 0 {t[2]}
-vt3 trim3 0 {t[3]}
-xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
-"""
+""" + driven_core(corner, code)
 
 
 def set_code(code, vddd):
@@ -213,17 +226,8 @@ NODE_LOADS = {"n1": "198.61u", "l2": "170.44u", "n3": "194.88u", "l4": "143.24u"
 
 def bias_only(corner, code, en=True):
     """Level shifters and bias as in the core, without the ladder."""
-    t = bits(code, corner.vddd)
-    return f"""
-vdd vdd 0 {corner.vdd}
-vddd vddd 0 {corner.vddd}
-vcm vcm 0 {corner.vcm}
-ven en_a 0 {enable(corner, en)}
-vt0 trim0 0 {t[0]}
-vt1 trim1 0 {t[1]}
-vt2 trim2 0 {t[2]}
-vt3 trim3 0 {t[3]}
-xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
+    return supplies(corner) + f"""ven en_a 0 {enable(corner, en)}
+{trim_pins(corner, code)}xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
 xst0 vdd vddd 0 trim0 trim0_h trim0_hb milan_shift
 xst1 vdd vddd 0 trim1 trim1_h trim1_hb milan_shift
 xst2 vdd vddd 0 trim2 trim2_h trim2_hb milan_shift
@@ -261,9 +265,18 @@ xcn_{node} {node}n 0 cap_cmim w={side} l={side}
     print(f"pm_deg = {min(margins.values()):.4g}")
 
 
+# Transients that start in power-down and cross the enable edge. In power-down vdds sags to a few
+# millivolts and the tails and the resistor string float, and the power-down operating point
+# failed at one corner or another. A 1 Tohm shunt on every node (1 pA at 1 V, against nanoampere
+# branches) gives each a DC path.
+EDGE_OPTIONS = ".options rshunt=1e12"
+
+
 def start_time(corner, deck, name, floor):
-    deck += """.control
-tran 20u 40m 0 20u
+    # Steps of at most 5 us read the 2% settling time to a few microseconds.
+    deck += EDGE_OPTIONS + """
+.control
+tran 20u 40m 0 5u
 let idd = -i(vdd)
 wrdata idd.txt idd
 .endc
@@ -305,35 +318,20 @@ def whole(corner, code, signal):
     """Core and sequencer, en rising at 1 ms, clock at 1 kHz, both through 1 kohm with 200 ns edges."""
     if not COSIM.exists():
         raise SystemExit(f"{COSIM} is missing; run make cosim first")
-    t = bits(code, corner.vddd)
-    return f"""
-vdd vdd 0 {corner.vdd}
-vddd vddd 0 {corner.vddd}
-vcm vcm 0 {corner.vcm}
-ven en_s 0 pwl(0 0 {EN_AT} 0 {EN_AT + 200e-9} {corner.vddd})
+    return supplies(corner) + f"""ven en_s 0 pwl(0 0 {EN_AT} 0 {EN_AT + 200e-9} {corner.vddd})
 vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
 ren en_s en 1k
 rclk clk_s clk 1k
 xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
 {signal}
-esp srcp vcm sig 0 0.5
-esn srcn vcm sig 0 -0.5
-rsp srcp inp 10k
-rsn srcn inn 10k
-clp outp 0 2p
-cln outn 0 2p
-vt0 trim0 0 {t[0]}
-vt1 trim1 0 {t[1]}
-vt2 trim2 0 {t[2]}
-vt3 trim3 0 {t[3]}
-xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
-"""
+""" + driven_core(corner, code)
 
 
 def whole_deck(corner, code, title, signal, stop):
     deck = preamble(corner, title, levels=("milan_ladder", "milan_core", "milan_seq_dig"))
-    deck += whole(corner, code, signal)
-    deck += f""".control
+    deck += whole(corner, code, signal) + EDGE_OPTIONS
+    deck += f"""
+.control
 tran 50u {stop} 0 50u
 let vo = v(outp)-v(outn)
 wrdata whole.txt vo v(ready)

@@ -15,14 +15,18 @@ Xhead vdds enb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4.7
 * process and temperature in weak inversion. The K = 8 side sits in its own well tied to its source,
 * so the resistor drop is n UT ln(8) and the core current tracks the gm of the OTA pairs.
 Xp1 vpc vpc vdds vdds sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2a vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2b vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2c vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2d vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2e vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2f vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2g vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
-Xp2h vnc vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2a p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2b p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2c p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2d p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2e p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2f p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2g p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+Xp2h p2d vpc rs rs sg13_lv_pmos w=50u l=10u ng=50 as=17p ad=17p ps=101u pd=101u
+* The K = 8 side drains into p2d, held near 0.45 V by a cascode gated at vss. With its drains at
+* vnc (0.1 V) the 400 um of drain edge leaked 2 nA of gate and junction current into vnc at ff,
+* 70 C, and the core current rose 6% faster with temperature than at tt.
+Xp2cas vnc vss p2d vdds sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; one finger, its own edge leaks little
 Xn1 n1c vnc vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xn1cas vpc vcas n1c vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.7u pd=5.7u
 Xn2 vnc vnc vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
@@ -137,6 +141,10 @@ Xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * The vbn clamp is a stack of two to halve its leakage out of the 10 nA diode when enabled.
 Xclpc vpc en_a vdds vdds sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 Xclnc vnc enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+* p2d is held too, so the cascode node does not float while vdds sags; a stack, since it is
+* 0.45 V above vss when enabled.
+Xclp2a p2d enb p2m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclp2b p2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbp vbp en_a vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 Xclcas vcas enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbn1 vbn enb cln vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u

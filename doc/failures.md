@@ -35,6 +35,33 @@ when the level shifter flipped en_a. It ran with 1 ohm sources or with the reset
 Tighter absolute tolerances (abstol 1e-13 A, vntol 0.1 uV), which suit nanoampere branches,
 cured it; every bench now uses them.
 
+## Start-up transients stopped at the enable edge
+In the first whole sign-off run the loaded start-up at ss, 1.08 V, 0 C stopped on 'timestep too
+small' at the input node 0.3 us into the enable edge, with the tolerances that had cured it at
+tt. After the bias change below, the same stop came at tt and ff, once in the bias alone at a
+level-shifter node, and the power-down operating point failed at tt. Tighter steps (5 us and
+1 us), trapezoidal integration, second-order gear, a larger iteration limit and other
+tolerances each cured one corner and not another; the stop always came 0.3 us into the 1 us
+edge. Two changes cured every corner: the start-up bench now raises en_a in 200 ns, as the
+sequencer's output bridge does in the whole circuit, and the benches that start in power-down
+put 1 Tohm from every node to ground (rshunt), since in power-down vdds sags to a few millivolts
+and the resistor string and the tails float. The cascode node p2d also gets a power-down clamp,
+so that it no longer floats.
+
+## Rejection fell to 30.8 dB at ff, 70 C
+In the first whole sign-off run the edge at ff moved from 44.9 Hz at 27 C to 48.5 Hz at 70 C,
+against +3% at tt. The zero at 67.7 Hz moved with it to 74 Hz, so 60 Hz was only 30.8 dB down,
+and the whole circuit rejected the 60 Hz tone by 29.4 dB. At a fixed 10 nA the OTA behaved as
+at tt; the bias current rose 26% from 27 C to 70 C against 19% at tt. Operating-point currents
+showed why: the eight K = 8 devices of the beta multiplier (400 um of drain edge) had their
+drains at vnc, 0.1 V, a full volt below their gates and wells, and leaked 2 nA of gate-edge and
+junction current into vnc at 70 C, 8% of the core branch; their gate-edge current also pulled
+1.3 nA from vpc. A PMOS cascode gated at vss now holds their drains near 0.45 V, which halves
+both currents. At ff, 70 C the edge is 47.2 Hz, the rejection 38.6 dB and the whole-circuit
+rejection 36.8 dB (signoff sim ac and func at ff_1v32_70c, schematic). What is left is the same
+leakage at half the size and the NMOS mirrors at vnc and vbn running out of saturation (drain
+below 4 UT) at 70 C.
+
 ## Loop-gain bench opened the CMFB diode itself
 The stability bench moved every gate on cmfb whose drain was not cmfb, which also cut the lower
 devices of the CMFB diode stack. It now follows the diode stack down from cmfb and moves only
@@ -59,8 +86,8 @@ circuit fault is now a missing vbp power-down clamp, aimed at the power-down ben
   kick is now a weak PMOS into vnc, ended by two legs charging a 150 fF capacitor.
 
 ## Noise row missed
-The input-referred noise from 0.5 to 40 Hz is 53.8 uVrms at tt and 55.9 uVrms at ff, 70 C,
-against 40 uVrms. Attempts so far, each measured on the OTA alone and then in the core:
+The input-referred noise from 0.5 to 40 Hz is 51.6 uVrms at ss, 53.4 uVrms at tt and 58.1 uVrms
+at ff, 70 C, against 40 uVrms (signoff run of 2026-12-24, schematic). Attempts so far, each measured on the OTA alone and then in the core:
 1. Output sources of 0.3 um by 20 um and sinks of 0.15 um by 80 um: 150 uVrms in the core at tt,
    dominated by flicker noise of the output branches.
 2. Sinks of 2 um by 80 um and output sources of 4 um by 80 um (320 um2): 53.8 uVrms at tt. The
@@ -69,4 +96,7 @@ against 40 uVrms. Attempts so far, each measured on the OTA alone and then in th
    HD3 of one pair at ss, 0 C rose to -55.1 dBc, too close to the row. Not kept.
 The white part is the shot noise of 1.8 nA output branches in weak inversion. The next step is
 output branches at an inversion coefficient of 2 or more, or a push-pull output that carries
-signal in both the sink and the source.
+signal in both the sink and the source. The first OTA cell, whose output strings ran at a high
+inversion coefficient, had a noise factor of 4.5 on the ota_noise bench at ff_1v32_70c (schematic), but its 507
+transistors stalled the ladder's operating point (section "Ladder operating point took minutes
+and failed"); the same inversion coefficient has to come from fewer, longer devices.

@@ -41,6 +41,6 @@ current noise density of one side over 4kT Gm.
   inversion their shot noise alone gives a white factor near 4; flicker noise of the output
   sources and sinks adds to it below 12 Hz. A 2:1 doublet (fifteen-finger division) lowered
   the integrated input noise of the OTA by 21% but gave HD3 of -55.1 dBc at ss, 0 C, so the 4:1
-  doublet is kept. doc/failures.md lists the attempts.
+  doublet is kept. Design failures, section "Noise row missed", lists the attempts.
 - The DC gain at ff, 70 C is 0.6 dB short of the 40 dB design target. The design review found
   the ladder sound with OTA gain down to 34 dB.
