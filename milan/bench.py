@@ -15,6 +15,10 @@ CODES = range(16)
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
 SWEEP = "ac dec 100 1 200"
 BAND = "ac lin 21 59 61"
+# en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
+# bridge drives it.
+EN_AT = 1e-3
+EN_EDGE = 200e-9
 
 
 @dataclass
@@ -51,13 +55,13 @@ def preamble(corner, title, levels=("milan_ladder", "milan_core")):
 
 
 def enable(corner, en):
-    """Enable source: high, low, or rising at 1 ms in 200 ns, as the sequencer's output bridge drives en_a.
+    """Enable source: high, low, or rising at EN_AT in EN_EDGE.
 
-    With a 1 us edge every start-up transient stopped on 'timestep too small' 0.3 us into the edge,
-    whatever the tolerances, integration method or iteration limit.
+    With a 1 us edge the start-up transients stopped on 'timestep too small' 0.3 us into the edge,
+    at one corner or another, whatever the tolerances, integration method or iteration limit.
     """
     if en == "rise":
-        return f"pwl(0 0 1m 0 1.0002m {corner.vddd})"
+        return f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
     return f"{corner.vddd if en else 0}"
 
 
@@ -290,8 +294,8 @@ wrdata idd.txt idd
         # A core that never left its zero-current state settles at once on leakage; count it
         # as not started within the record, which fails the row.
         print(f"{name}: supply current {final * 1e9:.3g} nA at the end, below {floor * 1e9:.3g} nA")
-        return (t[-1] - 1e-3) * 1e3
-    return measure.settle_time(t, idd, 1e-3, 0.02, final) * 1e3
+        return (t[-1] - EN_AT) * 1e3
+    return measure.settle_time(t, idd, EN_AT, 0.02, final) * 1e3
 
 
 def startup(corner):
@@ -311,14 +315,13 @@ def startup(corner):
 
 
 COSIM = ROOT / "build" / "cosim" / "milan_seq_cosim.so"
-EN_AT = 1e-3
 
 
 def whole(corner, code, signal):
     """Core and sequencer, en rising at 1 ms, clock at 1 kHz, both through 1 kohm with 200 ns edges."""
     if not COSIM.exists():
         raise SystemExit(f"{COSIM} is missing; run make cosim first")
-    return supplies(corner) + f"""ven en_s 0 pwl(0 0 {EN_AT} 0 {EN_AT + 200e-9} {corner.vddd})
+    return supplies(corner) + f"""ven en_s 0 pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})
 vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
 ren en_s en 1k
 rclk clk_s clk 1k

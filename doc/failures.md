@@ -87,7 +87,8 @@ circuit fault is now a missing vbp power-down clamp, aimed at the power-down ben
 
 ## Noise row missed
 The input-referred noise from 0.5 to 40 Hz is 51.6 uVrms at ss, 53.4 uVrms at tt and 58.1 uVrms
-at ff, 70 C, against 40 uVrms (signoff run of 2026-12-24, schematic). Attempts so far, each measured on the OTA alone and then in the core:
+at ff, 70 C, against 40 uVrms (signoff run of 2026-12-24, schematic). Attempts so far, each
+measured on the OTA alone and then in the core:
 1. Output sources of 0.3 um by 20 um and sinks of 0.15 um by 80 um: 150 uVrms in the core at tt,
    dominated by flicker noise of the output branches.
 2. Sinks of 2 um by 80 um and output sources of 4 um by 80 um (320 um2): 53.8 uVrms at tt. The
@@ -97,6 +98,6 @@ at ff, 70 C, against 40 uVrms (signoff run of 2026-12-24, schematic). Attempts s
 The white part is the shot noise of 1.8 nA output branches in weak inversion. The next step is
 output branches at an inversion coefficient of 2 or more, or a push-pull output that carries
 signal in both the sink and the source. The first OTA cell, whose output strings ran at a high
-inversion coefficient, had a noise factor of 4.5 on the ota_noise bench at ff_1v32_70c (schematic), but its 507
-transistors stalled the ladder's operating point (section "Ladder operating point took minutes
-and failed"); the same inversion coefficient has to come from fewer, longer devices.
+inversion coefficient, had a noise factor of 4.5 on the ota_noise bench at ff_1v32_70c
+(schematic), but its 507 transistors stalled the ladder's operating point (section "Ladder
+operating point took minutes and failed"); the same inversion coefficient has to come from fewer, longer devices.
