@@ -1,11 +1,13 @@
 milan_ota third harmonic of one input pair at 10 mV peak and 10 Hz
 
 * BIAS
+* Ideal 10 nA into a vbp diode drawn as in milan_bias.
 vsup vdd 0 {vdd}
 iref vbp 0 10n
-xrefp vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-iren vdd vbn 10n
-xrefn vbn vbn 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefp1 vbp vbp refp_1 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefp2 refp_1 vbp refp_2 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefp3 refp_2 vbp refp_3 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefp4 refp_3 vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUTS
 * Pair A sees 10 mV peak differential, pair B rests at vcm.
@@ -13,10 +15,9 @@ vcm vcm 0 {vcm}
 vinp inap vcm sin(0 5m 10)
 vinn inan vcm sin(0 -5m 10)
 
-* OTA INTO A SHORT
-xdut vdd 0 inap inan vcm vcm outp outn vcm vbp vbn milan_ota
-vshortp outp vcm 0
-vshortn outn vcm 0
+* OTA INTO A DIFFERENTIAL SHORT
+xdut vdd 0 inap inan vcm vcm outp outn vcm vbp milan_ota
+vshort outp outn 0
 
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
@@ -26,7 +27,7 @@ set num_threads=1
 * Two periods settle, the third is analysed.
 tran 20u 300m 200m 20u
 linearize
-let iout = i(vshortp) - i(vshortn)
+let iout = i(vshort)
 let phase = 2 * pi * 10 * (time - 200m)
 let c1 = mean(iout * cos(phase))
 let s1 = mean(iout * sin(phase))

@@ -238,7 +238,6 @@ xst2 vdd vddd 0 trim2 trim2_h trim2_hb milan_shift
 xst3 vdd vddd 0 trim3 trim3_h trim3_hb milan_shift
 xbias vdd 0 en_a_h trim0_h trim1_h trim2_h trim3_h vbp vbn milan_bias
 xwbp vbp 0 cparasitic c=150f
-xwbn vbn 0 cparasitic c=150f
 """
 
 
@@ -249,7 +248,7 @@ def cmfb(corner):
     deck = preamble(corner, "MILAN common-mode loop gain", levels=()) + cell + bias_only(corner, code)
     control = []
     for node, side in NODE_LOADS.items():
-        deck += f"""xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp vbn cmo_{node} cmg_{node} milan_ota_open
+        deck += f"""xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp cmo_{node} cmg_{node} milan_ota_open
 vinj_{node} cmg_{node} cmo_{node} dc 0 ac 0
 xcp_{node} {node}p 0 cap_cmim w={side} l={side}
 xcn_{node} {node}n 0 cap_cmim w={side} l={side}
