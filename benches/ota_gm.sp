@@ -5,10 +5,10 @@ milan_ota transconductance, gain, supply current and headroom
 vsup vdd 0 {vdd}
 vsupload vddload 0 {vdd}
 iref vbp 0 10n
-xrefp1 vbp vbp refp_1 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefp2 refp_1 vbp refp_2 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefp3 refp_2 vbp refp_3 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefp4 refp_3 vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefp1 vbp vbp refp_1 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefp2 refp_1 vbp refp_2 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefp3 refp_2 vbp refp_3 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefp4 refp_3 vbp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUTS
 vcm vcm 0 {vcm}

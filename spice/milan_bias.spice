@@ -135,12 +135,12 @@ Xdn vbn vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xcopy cpc vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xcopycas cpd vcas cpc vss sg13_lv_nmos w=1.25u l=1u as=0.43p ad=0.43p ps=3.2u pd=3.2u
 Xcopyen vbp en_a cpd vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-* The vbp diode is a stack of four 2u by 10u devices, the unit of every vbp current source in
+* The vbp diode is a stack of four 4u by 10u devices, the unit of every vbp current source in
 * milan_ota.
-Xdp1 vbp vbp dp_1 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-Xdp2 dp_1 vbp dp_2 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-Xdp3 dp_2 vbp dp_3 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-Xdp4 dp_3 vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xdp1 vbp vbp dp_1 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+Xdp2 dp_1 vbp dp_2 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+Xdp3 dp_2 vbp dp_3 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+Xdp4 dp_3 vbp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 * POWER-DOWN CLAMPS
 * The vbn clamp is a stack of two to halve its leakage out of the 10 nA diode when enabled.
