@@ -1,11 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# The layout script needs the klayout module, which the EDA interpreter holds.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/milan.toml
 TT := tt_1v20_27c
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff tt ota clean
+.PHONY: all test unit signoff tt ota gds ota-signoff clean
 
 all: cosim
 
@@ -30,6 +32,15 @@ ota:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner ff_1v32_70c
 	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner $(TT)
 	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner ss_1v08_0c
+
+# OTA CELL LAYOUT
+gds: build/gds/milan_ota.gds
+
+build/gds/milan_ota.gds: layout/milan_ota.py
+	$(LAYOUT_PYTHON) layout/milan_ota.py
+
+ota-signoff: gds
+	$(SIGNOFF) run signoff/milan_ota.toml
 
 clean: cosim-clean
 	rm -rf build
