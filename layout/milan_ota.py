@@ -15,20 +15,20 @@ OUT = ROOT / "build" / "gds" / "milan_ota.gds"
 # Finger width and length in um, devices in series, parallel fingers. A stack is one PCell
 # with `series` gates on shared diffusion; its fingers are rows joined by Metal2 columns.
 SIZES = {
-    "tail": dict(w=2, l=10, series=4, fingers=1),         # xmta*, xmtb*, xmct*, xmur
-    "pair_big": dict(w=8, l=8, series=1, fingers=4),      # xma1p, xma2n, xmb1p, xmb2n
-    "pair_small": dict(w=8, l=8, series=1, fingers=1),    # xma1n, xma2p, xmb1n, xmb2p
+    "tail": dict(w=4, l=10, series=4, fingers=1),         # xmta*, xmtb*, xmct*, xmur
+    "pair_big": dict(w=10, l=10, series=1, fingers=4),      # xma1p, xma2n, xmb1p, xmb2n
+    "pair_small": dict(w=10, l=10, series=1, fingers=1),    # xma1n, xma2p, xmb1n, xmb2p
     "subtract_diode": dict(w=2, l=10, series=8, fingers=4),   # xmud
     "subtract": dict(w=2, l=10, series=8, fingers=5),     # xmup, xmun
     "cascode": dict(w=2, l=2, series=1, fingers=1),       # xmkp, xmkn
-    "divider": dict(w=2, l=10, series=8, fingers=11),     # xmdp, xmdn
+    "divider": dict(w=2, l=10, series=8, fingers=10),     # xmdp, xmdn
     "sink": dict(w=2, l=10, series=8, fingers=1),         # xmsp, xmsn
-    "source": dict(w=4, l=10, series=8, fingers=1),       # xmop, xmon
-    "cmfb_diode": dict(w=4, l=10, series=8, fingers=5),   # xmcp
+    "source": dict(w=8, l=10, series=8, fingers=1),       # xmop, xmon
+    "cmfb_diode": dict(w=8, l=10, series=8, fingers=5),   # xmcp
     "cmfb_pair": dict(w=8, l=8, series=1, fingers=1),     # xmc1 to xmc4
     "sense_diode": dict(w=1, l=10, series=1, fingers=3),  # xmcd
     "sense_mirror": dict(w=1, l=10, series=1, fingers=1),  # xmcm
-    "plate": dict(side=91.23, count=2),                   # cap_cmim, square, per output
+    "plate": dict(side=74.49, count=3),                   # cap_cmim, square, per output
 }
 
 # FLOORPLAN
@@ -414,8 +414,9 @@ nmos_top = y - GAP
 y += 2.0
 pmos_bottom = y
 add(place_group(cascodes(s["cascode"]), y))
-source_rows = ["tie", "dummy", "main", ("single", "outp"), "main", "main", ("tie", ["gate"]),
-               "main", ("single", "outn"), "main", "dummy", "tie"]
+# Well ties every three rows, since 8 um rows put the middle ones over 20 um from the edges (LU.a).
+source_rows = ["tie", "dummy", "main", "tie", ("single", "outp"), "main", "main", ("tie", ["gate"]),
+               "main", ("single", "outn"), "tie", "main", "dummy", "tie"]
 assert source_rows.count("main") == s["cmfb_diode"]["fingers"]
 add(place_array(stack_array("sources", "pmos", s["source"], source_rows, {"main": "diode"}), y,
                 {"gate": "cmfb"}))

@@ -149,10 +149,13 @@ xmcp7 mcp_6 cmfb mcp_7 vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83
 xmcp8 mcp_7 cmfb vdd vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u
 
 * NODE CAPACITORS
-* 25 pF a side of each ladder node is drawn with the cell, in two 12.5 pF plates a side.
-xcp1 outp vss cap_cmim w=91.23u l=91.23u
-xcp2 outp vss cap_cmim w=91.23u l=91.23u
-xcn1 outn vss cap_cmim w=91.23u l=91.23u
-xcn2 outn vss cap_cmim w=91.23u l=91.23u
+* 25 pF a side of each ladder node is drawn with the cell, in three plates a side, each under the
+* kit's largest MIM device (MIM.g, 5625 um2).
+xcp1 outp vss cap_cmim w=74.49u l=74.49u
+xcp2 outp vss cap_cmim w=74.49u l=74.49u
+xcp3 outp vss cap_cmim w=74.49u l=74.49u
+xcn1 outn vss cap_cmim w=74.49u l=74.49u
+xcn2 outn vss cap_cmim w=74.49u l=74.49u
+xcn3 outn vss cap_cmim w=74.49u l=74.49u
 
 .ends milan_ota
