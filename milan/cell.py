@@ -10,12 +10,12 @@ LOADS = {"n5": (NODE_LOADS["n5"], "2p"), "n1": (NODE_LOADS["n1"], None)}
 
 
 def reference_bias():
-    """vbp from an ideal 10 nA into four 2u/10u PMOS diodes in series, as milan_bias draws it."""
+    """vbp from an ideal 10 nA into four 4u/10u PMOS diodes in series, as milan_bias draws it."""
     lines = ["iref vbp 0 10n"]
     nodes = ["vbp", "refp_1", "refp_2", "refp_3", "vdd"]
     for k in range(4):
-        lines.append(f"xrefp{k + 1} {nodes[k]} vbp {nodes[k + 1]} vdd sg13_lv_pmos w=2u l=10u "
-                     "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+        lines.append(f"xrefp{k + 1} {nodes[k]} vbp {nodes[k + 1]} vdd sg13_lv_pmos w=4u l=10u "
+                     "as=1.36p ad=1.36p ps=8.68u pd=8.68u")
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,7 @@
-"""Netlist edits that a bench needs: the OTA with its common-mode loop opened."""
+"""Netlist edits: the OTA with its common-mode loop opened, and extracted fingers merged."""
 import re
+import sys
+from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -59,3 +61,82 @@ def open_cmfb(text, name="milan_ota", net="cmfb", new_name="milan_ota_open"):
         raise NetlistError(f"no gate on {net} in {name}")
     head = " ".join([".subckt", new_name] + header[2:] + [net, gate])
     return "\n".join([head] + body + [f".ends {new_name}"]) + "\n", moved
+
+
+UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+
+
+def _value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * UNIT[match.group(2)]
+
+
+def merge_fingers(text):
+    """A flat extracted netlist with parallel MOS fingers merged into one device each.
+
+    Magic extracts every finger of a multi-finger device, and every finger row of a stack, as a
+    device of its own. Fingers with the same model, length, gate, bulk and channel nets become one
+    device with their widths and junctions summed and ng set to their count; dummies (drain, gate
+    and source on one net) are dropped. Every other line is kept as it is. Returns the new text and
+    the number of devices before and after.
+    """
+    out, groups, order, before = [], {}, [], 0
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xXmM" or words[5] not in MOS_MODELS:
+            out.append(line)
+            continue
+        before += 1
+        drain, gate, source, bulk = words[1:5]
+        params = {}
+        for word in words[6:]:
+            key, sep, value = word.partition("=")
+            if not sep:
+                raise NetlistError(f"cannot read the parameter {word!r} in: {line}")
+            params[key.lower()] = value
+        if "w" not in params or "l" not in params:
+            raise NetlistError(f"no w or l in: {line}")
+        if drain == gate == source:
+            continue
+        key = (words[5], params["l"], gate, bulk, tuple(sorted((drain, source))))
+        if key not in groups:
+            groups[key] = {"name": words[0], "nets": (drain, gate, source, bulk), "ng": 0,
+                           "extra": {k: v for k, v in params.items()
+                                     if k not in ("w", "l", "ng", "as", "ad", "ps", "pd")},
+                           "w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["ng"] += int(params.get("ng", "1"))
+        for name in ("w", "as", "ad", "ps", "pd"):
+            group[name] += _value(params.get(name, "0"))
+    if before == 0:
+        raise NetlistError("no MOS device found")
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        group = groups[item]
+        extra = " ".join(f"{k}={v}" for k, v in group["extra"].items())
+        lines.append(f"{group['name']} {' '.join(group['nets'])} {item[0]} w={group['w'] * 1e6:.6g}u "
+                     f"l={item[1]} ng={group['ng']} as={group['as'] * 1e12:.6g}p "
+                     f"ad={group['ad'] * 1e12:.6g}p ps={group['ps'] * 1e6:.6g}u "
+                     f"pd={group['pd'] * 1e6:.6g}u {extra}".rstrip())
+    return "\n".join(lines) + "\n", before, len(order)
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] != "merge":
+        raise SystemExit("usage: python3 -m milan.netlist merge EXTRACTED OUT")
+    text, before, after = merge_fingers(Path(argv[2]).read_text())
+    Path(argv[3]).write_text(text)
+    print(f"{argv[3]}: {before} MOS fingers merged into {after} devices")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
