@@ -10,9 +10,12 @@ iren vdd vbn 10n
 xrefn vbn vbn 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUTS
+* Pair A sits cm_offset above vcm, as OTA1's does when the source is off centre. The corners
+* leave it at 0; signoff's own .param lines follow the deck's and so override it.
+.param cm_offset=0
 vcm vcm 0 {vcm}
-vinp inap vcm dc 0 ac 0.5
-vinn inan vcm dc 0 ac -0.5
+vinp inap vcm dc {cm_offset} ac 0.5
+vinn inan vcm dc {cm_offset} ac -0.5
 
 * OTA INTO A SHORT
 xshort vdd 0 inap inan vcm vcm outsp outsn vcm vbp vbn milan_ota

@@ -30,6 +30,7 @@ class Corner:
     header: str
     netlist: str
     folder: Path
+    cm_offset: float = 0.0  # source common mode above vcm
 
     @classmethod
     def from_env(cls):
@@ -40,7 +41,7 @@ class Corner:
             return value
         return cls(float(need("SIGNOFF_VDD")), float(need("SIGNOFF_VDDD")), float(need("SIGNOFF_VCM")),
                    float(need("SIGNOFF_TEMP")), need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"),
-                   Path(need("SIGNOFF_DIR")))
+                   Path(need("SIGNOFF_DIR")), float(os.environ.get("SIGNOFF_CM_OFFSET", 0)))
 
 
 def bits(code, vddd):
@@ -80,8 +81,9 @@ def trim_pins(corner, code):
 
 def driven_core(corner, code):
     """The core fed through 10 kohm a side from the source on sig, with 2 pF a side at the output."""
-    return f"""esp srcp vcm sig 0 0.5
-esn srcn vcm sig 0 -0.5
+    return f"""vicm icm vcm {corner.cm_offset}
+esp srcp icm sig 0 0.5
+esn srcn icm sig 0 -0.5
 rsp srcp inp 10k
 rsn srcn inn 10k
 clp outp 0 2p
