@@ -5,7 +5,7 @@ TT := tt_1v20_27c
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff tt ota clean
+.PHONY: all test unit signoff tt ota crossings crossing-runs clean
 
 all: cosim
 
@@ -30,6 +30,35 @@ ota:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner ff_1v32_70c
 	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner $(TT)
 	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner ss_1v08_0c
+
+# CROSSINGS
+# Each block's shortest bench once at every corner of doc/crossings.toml, outside CI. The
+# temperature is given again with --at, because the edge and rejection rows would otherwise
+# sweep 0, 27 and 70 C. It is read from the end of the corner's name.
+CROSSING_CONFIG := doc/crossings.toml
+CROSSING_DIR := build/crossings
+CROSSINGS := ss_1v08_70c ff_1v32_0c ff_1v08_70c tt_rwcs_cbcs_27c tt_rbcs_cwcs_27c \
+	ff_vdd1v08_vddd1v32_70c ff_vdd1v32_vddd1v08_70c ss_1v08_cm500_0c ss_1v08_cm400_0c
+CROSSING_BENCHES := wake ac powerdown startup ota_gm
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(corner)/$(bench).log))
+
+# Two simulations at a time, whatever -j make was given, the longest benches first.
+crossings: cosim
+	rm -rf $(CROSSING_DIR)
+	mkdir -p $(CROSSING_DIR)
+	date '+%F %T' > $(CROSSING_DIR)/started
+	$(MAKE) -j2 crossing-runs
+	date '+%F %T' > $(CROSSING_DIR)/finished
+	$(PYTHON) doc/crossings.py $(CROSSING_CONFIG) $(CROSSING_DIR) doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A run that fails still leaves its log, with the exit status on its last line, for the note.
+$(CROSSING_DIR)/%.log:
+	mkdir -p $(@D)
+	corner=$(notdir $(@D)); temp=$${corner##*_}; \
+	{ $(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $(@F)) --corner $$corner --at temp=$${temp%c} \
+		--samples 0 -j 1 --out $(CROSSING_DIR)/$*; echo "exit $$?"; } > $@ 2>&1
 
 clean: cosim-clean
 	rm -rf build

@@ -87,6 +87,13 @@ The whole circuit at the typical corner (wake-up through the sequencer, then a 1
 
     make tt
 
+Each block's shortest bench at the crossings outside the corners (ss hot, ff cold, ff hot at
+1.08 V, passives crossed, vdd and vddd crossed, source common mode 50 mV off vcm), run before the
+corners count as closed and never in CI. It takes about half an hour with two simulations at a time
+and rewrites doc/crossings.md:
+
+    make crossings
+
 The tests, as CI runs them (unit tests, the sequencer's co-simulation smoke test, and the
 whole sign-off):
 
@@ -107,4 +114,4 @@ What is not met yet is listed, with its figure and reason, in signoff/pending.
 | benches/ | the OTA characterisation decks |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests and the co-simulation smoke deck |
-| doc/ | design review, OTA characterisation, sequencer, design failures |
+| doc/ | design review, OTA characterisation, sequencer, design failures, crossings (with their configuration and the script that writes the note) |
