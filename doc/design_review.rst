@@ -36,8 +36,8 @@ covers it in this project.
      - row at risk
      - A level shifter with no static current (milan_shift) on en_a, hold_cm, hold_dm and
        every trim bit.
-     - Row ``powerdown_current`` (bench ``powerdown``); the supply crossings run, still to
-       be built.
+     - Row ``powerdown_current`` (bench ``powerdown``); the supply crossings in MILAN
+       crossings, Results.
    * - D4
      - A Gm read as i(outp)/v(inap,inan) is half the half-circuit figure and puts the edge at
        90 Hz.
