@@ -11,9 +11,12 @@ xrefp3 refp_2 vbp refp_3 vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u 
 xrefp4 refp_3 vbp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUTS
+* Pair A sits cm_offset above vcm, as OTA1's does when the source is off centre. The corners
+* leave it at 0; signoff's own .param lines follow the deck's and so override it.
+.param cm_offset=0
 vcm vcm 0 {vcm}
-vinp inap vcm dc 0 ac 0.5
-vinn inan vcm dc 0 ac -0.5
+vinp inap vcm dc {cm_offset} ac 0.5
+vinn inan vcm dc {cm_offset} ac -0.5
 
 * OTA INTO A DIFFERENTIAL SHORT
 xshort vdd 0 inap inan vcm vcm outsp outsn vcm vbp milan_ota
