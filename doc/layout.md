@@ -13,7 +13,7 @@ capacitor plates, which cover the whole cell.
 
 ## Floorplan
 
-We drew the cell as one column of device groups, 108.1 um wide and 385.5 um tall (41,676 um2). From the
+We drew the cell as one column of device groups, 108.1 um wide and 458.9 um tall (49,611 um2). From the
 bottom:
 
 - NMOS: divider and sink of the n side, the subtraction branch, divider and sink of the p side,
@@ -28,8 +28,9 @@ Each group reaches its trunks with horizontal Metal1 or Metal2 wires at its own 
 rail strips of every array lie on one Metal2 spine at the left edge (vdd over the PMOS part,
 vss over the NMOS part).
 
-The four cap_cmim plates sit over the circuit in the order outp, outn, outn, outp from the
-bottom, so that both outputs have the same centroid. Their bottom plates form one Metal5 sheet
+The six cap_cmim plates (74.49 um square, three a side, each under the kit's largest MIM device
+of 5625 um2, MIM.g) sit over the circuit in the order outp, outn, outn, outp, outp, outn from the
+bottom. Their bottom plates form one Metal5 sheet
 on vss, which also shields the circuit. The top plates reach TopMetal1 rails above the channel,
 outside the sheet, where the outp and outn trunks come up through via stacks.
 
@@ -37,14 +38,15 @@ Routing uses Metal1 to Metal3 under the plates. Metal4 appears only in via stack
 
 ## Matching
 
-- Each doublet is two rows of five unit fingers of 8u/8u. The four-finger devices (xma1p and
+- Each doublet is two rows of five unit fingers of 10u/10u. The four-finger devices (xma1p and
   xma2n) are split into unit fingers and placed in common centroid about the middle column,
   which holds the two single fingers (xma1n and xma2p) one above the other. The sub-pair
   centroids therefore differ by one fifth of a row pitch in y and agree in x.
-- Each divider array has its 11 diode fingers as rows, with the sink row in the middle
-  (five fingers below, six above) and a dummy row at each end.
-- The output sources sit at rows 2 and 6 of the seven rows of the cmfb diode array, so the
-  diode's five fingers surround them symmetrically.
+- Each divider array has its ten diode fingers as rows, with the sink row in the middle
+  (five fingers below, five above) and a dummy row at each end.
+- The output sources sit among the five fingers of the cmfb diode in one array, which has a
+  well tie every three rows because its 8 um rows put the middle ones over 20 um from the
+  array's edges (LU.a).
 - The seven vbp stacks (four input tails, two CMFB tails and xmur) form one array.
 - The subtraction branch stacks xmup, xmud and xmun in three blocks of one array.
 
@@ -60,39 +62,45 @@ one more ntap row across their width (LU.a).
 
 ## Results
 
-| Check | Result | Command |
-|---|---|---|
-| LVS | 128 devices and 10 ports match | `signoff run signoff/milan_ota.toml` |
-| DRC | 4 violations of MIM.g, nothing else | same |
-| Wiring capacitance | 2498 fF | same |
-| Planted fault (doublet A's inputs swapped) | caught by LVS | same |
+Figures of the extracted cell, from `make extracted` and `signoff run signoff/milan_ota.toml`
+of 2026-12-24 (SIGNOFF PASS).
 
-| Corner | pm_deg (least of n5 and n1 loads) | n5 | n1 |
+| Check | Result |
+|---|---|
+| DRC (front end with LU.a and LU.b, back end with M1.e, M1.f, Mn.e, Mn.f and TM2.bR) | no violation |
+| LVS | 124 MOS, 6 capacitors and 10 ports match |
+| Wiring capacitance | 2940 fF |
+| Planted fault (doublet A's inputs swapped) | caught by LVS |
+
+| Corner | pm_deg, least | n5 remainder and 2 pF | n1 remainder |
 |---|---|---|---|
-| tt_1v20_27c | 89.16 | 89.16 | 90.01 |
-| ss_1v08_0c | 89.17 | 89.17 | 89.92 |
-| ff_1v32_70c | 89.96 | 89.96 | 90.66 |
-
-The phase margins are those of the extracted cell, from
-`signoff sim signoff/milan_ota.toml cmfb --corner NAME`, and agree with the sign-off run. On the
-schematic the margin at tt is 89.27 deg, so the layout costs about 0.1 deg.
+| tt_1v20_27c | 88.38 | 88.38 | 89.77 |
+| ss_1v08_0c | 88.50 | 88.50 | 89.71 |
+| ff_1v32_70c | 89.36 | 89.36 | 90.57 |
 
 The cmfb bench (milan/cell.py) opens the loop at the cmfb net with `open_cmfb` of
 milan/netlist.py, which moves the 16 gates of xmop and xmon in the extracted netlist. vbp comes
-from an ideal 10 nA into a four-high stack of 2u/10u PMOS diodes. Each output is loaded once
-with the n5 remainder and 2 pF, and once with the n1 remainder.
+from an ideal 10 nA into a four-high stack of 4u/10u PMOS diodes. Each output is loaded once
+with the n5 remainder and 2 pF, and once with the n1 remainder. The injection sits at the
+amplifier's output, so the moved gates' capacitance is left off that node, which flatters the
+margin slightly.
 
 Most of the wiring capacitance is Metal1 over the gates of the diode stacks (vsub, mirp, mirn,
 cmfb), which is in parallel with their own gate capacitance.
 
-## Open item: MIM.g
+## Extracted netlist
 
-The kit's DRC limits one MIM device to 5625 um2 (MIM.g), and the schematic's plates of
-91.23 um square are 8323 um2 each. DRC therefore fails on all four plates as long as the
-schematic keeps them. We cannot split a plate in the layout alone, because LVS merges
-parallel capacitors by area and perimeter and smaller plates have more perimeter.
+Magic writes every finger and every finger row of a stack as a device of its own, 476 MOS in
+all, of which 74 are dummies. Five such cells made the ladder five times slower to simulate.
+`make extracted` runs `signoff extract layout/magic.toml milan_ota` and merges the parallel
+fingers of that netlist into 124 devices (widths and junctions summed, ng their count, dummies
+dropped, every wiring capacitor kept) with `python3 -m milan.netlist merge`. Both sign-off
+configurations simulate the merged netlist (`extracted` in signoff/milan_ota.toml and
+signoff/milan.toml).
 
-Three plates of 74.49 um square a side give the same area (16,646 um2 a side). We checked that with
-`"plate": dict(side=74.49, count=3)` in SIZES the DRC run is clean. The cell then grows
-to 458.9 um in height. The schematic must change to xcp1 to xcp3 and xcn1 to xcn3 of that size
-before the layout can follow.
+## Chip-level MIM area
+
+The ladder's own capacitors are not drawn yet. Its grounded remainders (143 to 199 um square)
+and floating halves (117 and 124 um square) each exceed MIM.g and must be split into plates of
+at most 75 um square when they are drawn. The whole filter holds about 538,000 um2 of MIM, three
+times the kit's recommended chip total of 174,800 um2 (MIM.gR, a recommendation).
