@@ -55,14 +55,12 @@ def preamble(corner, title, levels=("milan_ladder", "milan_core")):
 
 
 def enable(corner, en):
-    """Enable source: high, low, or rising at EN_AT in EN_EDGE.
-
-    With a 1 us edge the start-up transients stopped on 'timestep too small' 0.3 us into the edge,
-    at one corner or another, whatever the tolerances, integration method or iteration limit.
-    """
+    """Enable source through 1 kohm onto en_a: high, low, or rising at EN_AT in EN_EDGE."""
     if en == "rise":
-        return f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
-    return f"{corner.vddd if en else 0}"
+        wave = f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
+    else:
+        wave = f"{corner.vddd if en else 0}"
+    return f"ven en_s 0 {wave}\nren en_s en_a 1k\n"
 
 
 def supplies(corner):
@@ -93,8 +91,7 @@ cln outn 0 2p
 def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
     """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
     return supplies(corner) + f"""vsig sig 0 {signal}
-ven en_a 0 {enable(corner, en)}
-vhcm hold_cm 0 {corner.vddd if hold else 0}
+{enable(corner, en)}vhcm hold_cm 0 {corner.vddd if hold else 0}
 vhdm hold_dm 0 {corner.vddd if hold else 0}
 """ + driven_core(corner, code)
 
@@ -230,8 +227,8 @@ NODE_LOADS = {"n1": "198.61u", "l2": "170.44u", "n3": "194.88u", "l4": "143.24u"
 
 def bias_only(corner, code, en=True):
     """Level shifters and bias as in the core, without the ladder."""
-    return supplies(corner) + f"""ven en_a 0 {enable(corner, en)}
-{trim_pins(corner, code)}xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
+    return supplies(corner) + enable(corner, en) + trim_pins(corner, code) + f"""\
+xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
 xst0 vdd vddd 0 trim0 trim0_h trim0_hb milan_shift
 xst1 vdd vddd 0 trim1 trim1_h trim1_hb milan_shift
 xst2 vdd vddd 0 trim2 trim2_h trim2_hb milan_shift
@@ -269,16 +266,9 @@ xcn_{node} {node}n 0 cap_cmim w={side} l={side}
     print(f"pm_deg = {min(margins.values()):.4g}")
 
 
-# Transients that start in power-down and cross the enable edge. In power-down vdds sags to a few
-# millivolts and the tails and the resistor string float, and the power-down operating point
-# failed at one corner or another. A 1 Tohm shunt on every node (1 pA at 1 V, against nanoampere
-# branches) gives each a DC path.
-EDGE_OPTIONS = ".options rshunt=1e12"
-
-
 def start_time(corner, deck, name, floor):
     # Steps of at most 5 us read the 2% settling time to a few microseconds.
-    deck += EDGE_OPTIONS + """
+    deck += """
 .control
 tran 20u 40m 0 5u
 let idd = -i(vdd)
@@ -332,7 +322,7 @@ xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
 
 def whole_deck(corner, code, title, signal, stop):
     deck = preamble(corner, title, levels=("milan_ladder", "milan_core", "milan_seq_dig"))
-    deck += whole(corner, code, signal) + EDGE_OPTIONS
+    deck += whole(corner, code, signal)
     deck += f"""
 .control
 tran 50u {stop} 0 50u

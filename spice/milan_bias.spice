@@ -6,9 +6,12 @@ Xenn1 enb en_a enm vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.
 Xenn2 enm en_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * SWITCHED SUPPLY
-* The core, the legs and the vpc clamp sit on vdds. With the header off, vdds sags until the
-* header leakage alone feeds the core, which keeps the power-down current of 400 um of PMOS out of vdd.
+* The core and the legs sit on vdds, which keeps the power-down current of 400 um of PMOS out of
+* vdd. With the header off, vdds is clamped to vss, so the resistor string and every PMOS source
+* on vdds are held at 0 V and only the header leaks.
 Xhead vdds enb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+Xclsa vdds enb clsm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclsb clsm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 
 * BETA MULTIPLIER CORE
 * Both PMOS are drawn in 1 um fingers like the output legs, so the leg ratio holds across
@@ -138,16 +141,35 @@ Xcopyen vbp en_a cpd vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=
 Xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * POWER-DOWN CLAMPS
-* The vbn clamp is a stack of two to halve its leakage out of the 10 nA diode when enabled.
-Xclpc vpc en_a vdds vdds sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* With vdds clamped, a node between two devices that are off in power-down would float, so each
+* gets a clamp to vss. All but the vnc clamp are stacks of two, because a single device at 0.1 V
+* leaked enough at ff, 70 C to move the core current or vbp by 0.2% to 1%.
 Xclnc vnc enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-* p2d is held too, so the cascode node does not float while vdds sags; a stack, since it is
-* 0.45 V above vss when enabled.
+Xcln1ca n1c enb n1cm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xcln1cb n1cm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclp2a p2d enb p2m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclp2b p2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-Xclbp vbp en_a vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 Xclcas vcas enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcbma cbm enb cbmm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcbmb cbmm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbn1 vbn enb cln vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbn2 cln enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcpca cpc enb cpcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcpcb cpcm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt0a t0 enb clt0m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt0b clt0m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt1a t1 enb clt1m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt1b clt1m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt2a t2 enb clt2m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt2b clt2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt3a t3 enb clt3m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclt3b clt3m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+* vpc is 0.15 V below vdds when enabled, so a clamp to vss would leak 0.1 nA out of the core
+* diode at ff, 70 C and raise the bias current 0.4%. It is an NMOS to vdds instead, whose gate
+* then sits a volt below both ends.
+Xclpc vpc enb vdds vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+* vbp goes to vdd, and cpd with it through a PMOS across the copy switch.
+Xclbp vbp en_a vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+Xclcpd cpd en_a vbp vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 
 .ends milan_bias

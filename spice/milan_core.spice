@@ -14,7 +14,7 @@ xst3 vdd vddd vss trim3 trim3_h trim3_hb milan_shift
 xbias vdd vss en_a_h trim0_h trim1_h trim2_h trim3_h vbp vbn milan_bias
 
 * FILTER
-xladder vdd vss vcm inp inn outp outn vbp vbn hold_cm_h hold_dm_h milan_ladder
+xladder vdd vss vcm inp inn outp outn vbp vbn hold_cm_h hold_dm_h en_a_hb milan_ladder
 
 * ESTIMATED WIRE LOADS
 * bias lines run past all five OTAs

@@ -1,5 +1,5 @@
 * MILAN ladder: five DDA OTAs on an elliptic LC ladder prototype, gyrator inductors
-.subckt milan_ladder vdd vss vcm inp inn outp outn vbp vbn hold_cm hold_dm
+.subckt milan_ladder vdd vss vcm inp inn outp outn vbp vbn hold_cm hold_dm pd
 
 * STATE NODES
 * Each node takes pair A and pair B (crossed) of its own OTA.
@@ -36,11 +36,11 @@ xc4na n3n outn cap_cmim w=116.99u l=116.99u
 xc4nb outn n3n cap_cmim w=116.99u l=116.99u
 
 * RESET SWITCHES
-xrst1 n1p n1n vcm hold_cm hold_dm vss milan_reset
-xrst2 l2p l2n vcm hold_cm hold_dm vss milan_reset
-xrst3 n3p n3n vcm hold_cm hold_dm vss milan_reset
-xrst4 l4p l4n vcm hold_cm hold_dm vss milan_reset
-xrst5 outp outn vcm hold_cm hold_dm vss milan_reset
+xrst1 n1p n1n vcm hold_cm hold_dm pd vss milan_reset
+xrst2 l2p l2n vcm hold_cm hold_dm pd vss milan_reset
+xrst3 n3p n3n vcm hold_cm hold_dm pd vss milan_reset
+xrst4 l4p l4n vcm hold_cm hold_dm pd vss milan_reset
+xrst5 outp outn vcm hold_cm hold_dm pd vss milan_reset
 
 * ESTIMATED WIRE LOADS
 * 60 fF a node side for routing to two OTA inputs and a switch; the floating capacitors'
