@@ -14,6 +14,8 @@ CODES = range(16)
 # With the defaults the ladder's start-up stopped on 'timestep too small' at the input node.
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
 SWEEP = "ac dec 100 1 200"
+# The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
+TRIM_SWEEP = "ac dec 100 10 200"
 BAND = "ac lin 21 59 61"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
 # bridge drives it.
@@ -96,60 +98,45 @@ vhdm hold_dm 0 {corner.vddd if hold else 0}
 """ + driven_core(corner, code)
 
 
-def set_code(code, vddd):
-    return "\n".join(f"alter vt{k} dc={v}" for k, v in enumerate(bits(code, vddd)))
-
-
-def sweep_codes(prefix, vddd, band=False):
-    lines = []
-    for code in CODES:
-        lines += [set_code(code, vddd), SWEEP, "let h = mag(v(outp)-v(outn))",
-                  f"wrdata {prefix}_{code}.txt h"]
-        if band:
-            lines += [BAND, "let h = mag(v(outp)-v(outn))", f"wrdata {prefix}_band_{code}.txt h"]
-    return "\n".join(lines)
-
-
-def edges_of(folder, prefix):
-    edges = []
-    for code in CODES:
-        freq, mag = spice.table(folder / f"{prefix}_{code}.txt", 1)
-        edges.append(measure.edge_hz(freq, mag))
-    return edges
+def edge_of_code(corner, code, folder):
+    """Edge at 27 C of one trim code."""
+    deck = preamble(corner, f"MILAN trim code {code}") + fixture(corner, code)
+    deck += f".control\noption temp=27\n{TRIM_SWEEP}\nlet h = mag(v(outp)-v(outn))\n"
+    deck += f"wrdata trim_{code}.txt h\n.endc\n.end\n"
+    spice.run(deck, folder, f"trim_{code}")
+    freq, mag = spice.table(folder / f"trim_{code}.txt", 1)
+    return measure.edge_hz(freq, mag)
 
 
 def trim(corner):
-    """Trim code chosen at 27 C: the edge nearest 45 Hz, from the core's .ac at every code."""
+    """Trim code chosen at 27 C: the edge nearest 45 Hz, by bisection on the core's .ac."""
     folder = corner.folder / "trim"
-    deck = preamble(corner, "MILAN trim search") + fixture(corner, 0)
-    deck += f".control\noption temp=27\n{sweep_codes('trim', corner.vddd)}\n.endc\n.end\n"
-    spice.run(deck, folder, "trim")
-    edges = edges_of(folder, "trim")
-    code = measure.choose_code(edges)
+    code, edges = measure.search_code(lambda candidate: edge_of_code(corner, candidate, folder),
+                                      len(CODES))
     print(f"trim_code = {code}")
     print(f"trim_edge_hz = {edges[code]:.4g}")
     return code
 
 
 def ac(corner):
-    """Edge and rejection at the row's temperature with the code chosen at 27 C, in one run."""
+    """Edge and rejection at the row's temperature with the code chosen at 27 C."""
+    code = trim(corner)
     folder = corner.folder
-    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, 0) + ".control\n"
-    if corner.temp == 27:
-        deck += "option temp=27\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
-        trim_prefix = "row"
-    else:
-        deck += "option temp=27\n" + sweep_codes("trim", corner.vddd) + "\n"
-        deck += f"option temp={corner.temp}\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
-        trim_prefix = "trim"
-    deck += ".endc\n.end\n"
+    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, code) + f""".control
+option temp={corner.temp:g}
+{SWEEP}
+let h = mag(v(outp)-v(outn))
+wrdata row.txt h
+{BAND}
+let h = mag(v(outp)-v(outn))
+wrdata row_band.txt h
+.endc
+.end
+"""
     spice.run(deck, folder, "ac")
-    edges = edges_of(folder, trim_prefix)
-    code = measure.choose_code(edges)
-    freq, mag = spice.table(folder / f"row_{code}.txt", 1)
-    band_freq, band_mag = spice.table(folder / f"row_band_{code}.txt", 1)
+    freq, mag = spice.table(folder / "row.txt", 1)
+    band_freq, band_mag = spice.table(folder / "row_band.txt", 1)
     ref = measure.gain_at(freq, mag, 10.0)
-    print(f"trim_code = {code}")
     print(f"f3db_hz = {measure.edge_hz(freq, mag):.5g}")
     print(f"rej60_db = {measure.db(ref / measure.gain_at(band_freq, band_mag, 60.0)):.5g}")
     print(f"rej59_61_db = {measure.band_rejection_db(band_freq, band_mag, ref, 59.0, 61.0):.5g}")

@@ -71,6 +71,42 @@ def choose_code(edges, target=TARGET_EDGE_HZ):
     return int(np.argmin([abs(e - target) for e in edges]))
 
 
+def search_code(edge_of, count=16, target=TARGET_EDGE_HZ):
+    """The code choose_code would return, found by bisection on an edge that rises with the code.
+
+    edge_of(code) gives the edge of one code. Returns the code and the edges read, by code.
+    """
+    edges = {}
+
+    def edge(code):
+        if code not in edges:
+            value = edge_of(code)
+            if value is None or not np.isfinite(value):
+                raise MeasureError(f"the edge of code {code} is missing")
+            edges[code] = float(value)
+        return edges[code]
+
+    # first code whose edge reaches the target, or the last code
+    low, high = 0, count - 1
+    for _ in range(count.bit_length()):
+        if low == high:
+            break
+        middle = (low + high) // 2
+        if edge(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    if low != high:
+        raise MeasureError("the bisection did not close")
+
+    candidates = [code for code in (low - 1, low) if code >= 0]
+    nearest = min(candidates, key=lambda code: (abs(edge(code) - target), code))
+    read = sorted(edges)
+    if any(edges[a] >= edges[b] for a, b in zip(read, read[1:])):
+        raise MeasureError("the edges read do not rise with the code")
+    return nearest, edges
+
+
 def tone_amplitudes(t, y, freqs, t_start, periods_of):
     """Amplitude of each tone in freqs, over a whole number of periods of periods_of Hz from t_start."""
     t, y = _check(t, y)

@@ -64,6 +64,69 @@ def test_choose_code_needs_all_codes():
         measure.choose_code([45.0] * 15 + [float("nan")])
 
 
+def counted(edges):
+    calls = []
+
+    def edge_of(code):
+        calls.append(code)
+        return edges[code]
+    return edge_of, calls
+
+
+def test_search_code_known_answer():
+    edges = [36 + 1.5 * k for k in range(16)]
+    edge_of, calls = counted(edges)
+    code, read = measure.search_code(edge_of)
+    assert code == 6
+    assert read[6] == edges[6]
+    assert len(calls) <= 5
+
+
+def test_search_code_tie_takes_lower():
+    edges = [40.0 + k for k in range(16)]
+    edges[4], edges[5] = 44.5, 45.5
+    assert measure.choose_code(edges) == 4
+    assert measure.search_code(lambda code: edges[code])[0] == 4
+
+
+def test_search_code_nearest_above_and_below():
+    below = [30 + 2 * k for k in range(16)]
+    below[7], below[8] = 44.9, 46.0
+    above = list(below)
+    above[7], above[8] = 43.0, 45.1
+    assert measure.search_code(lambda code: below[code])[0] == 7
+    assert measure.search_code(lambda code: above[code])[0] == 8
+
+
+def test_search_code_ends_of_range():
+    low = [50 + k for k in range(16)]
+    high = [20 + k for k in range(16)]
+    assert measure.search_code(lambda code: low[code])[0] == 0
+    assert measure.search_code(lambda code: high[code])[0] == 15
+
+
+def test_search_code_matches_full_sweep():
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        edges = list(np.cumsum(rng.uniform(0.1, 4.0, 16)) + rng.uniform(10, 50))
+        assert measure.search_code(lambda code: edges[code])[0] == measure.choose_code(edges)
+
+
+def test_search_code_falling_edges_fail():
+    edges = [60 - 1.5 * k for k in range(16)]
+    with pytest.raises(measure.MeasureError):
+        measure.search_code(lambda code: edges[code])
+
+
+def test_search_code_missing_edge_fails():
+    edges = [36 + 1.5 * k for k in range(16)]
+    for bad in (None, float("nan"), float("inf")):
+        garbled = list(edges)
+        garbled[7] = bad
+        with pytest.raises(measure.MeasureError):
+            measure.search_code(lambda code: garbled[code])
+
+
 # HARMONICS
 def test_hd3_known_answer():
     t = np.linspace(0, 0.5, 50001)
