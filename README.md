@@ -92,10 +92,19 @@ whole sign-off):
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the design machines, besides
-ngspice 45 with Verilator (for d_cosim), the IHP SG13G2 kit under `PDK_ROOT`, and Python with
-the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off.
-What is not met yet is listed, with its figure and reason, in signoff/pending.
+Both commands work in a fresh clone. They create the Python environment in .venv from
+requirements.txt and build the sequencer's co-simulation library in build/cosim before the
+first simulation, and put .venv/bin first on PATH for the benches, so the system Python needs
+no packages of its own. The project needs `signoff`, the sign-off command installed on the
+design machines, ngspice 45, Verilator (for d_cosim), g++, make, python3 with its venv module,
+and the IHP SG13G2 kit under `PDK_ROOT`. On the design machines ngspice, signoff and Verilator
+are in /usr/local/bin and the rest in /usr/bin, so a PATH of /usr/local/bin:/usr/bin:/bin is
+enough:
+
+    env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT make tt
+
+Only a run whose last line reads SIGNOFF PASS is signed off. What is not met yet is listed,
+with its figure and reason, in signoff/pending.
 
 ## Layout of the project
 
