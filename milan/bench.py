@@ -18,7 +18,8 @@ SWEEP = "ac dec 100 1 200"
 TRIM_SWEEP = "ac dec 100 10 200"
 BAND = "ac lin 21 59 61"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
-# bridge drives it.
+# bridge drives it. With a 1 us edge the start-up transients stop on 'timestep too small' while
+# the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").
 EN_AT = 1e-3
 EN_EDGE = 200e-9
 

@@ -142,11 +142,9 @@ Xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * POWER-DOWN CLAMPS
 * With vdds clamped, a node between two devices that are off in power-down would float, so each
-* gets a clamp to vss. All but the vnc clamp are stacks of two, because a single device at 0.1 V
-* leaked enough at ff, 70 C to move the core current or vbp by 0.2% to 1%.
+* gets a clamp. Those to vss are stacks of two, apart from vnc and vcas, to keep their leakage
+* out of the mirrors when enabled.
 Xclnc vnc enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-Xcln1ca n1c enb n1cm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-Xcln1cb n1cm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclp2a p2d enb p2m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclp2b p2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclcas vcas enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
@@ -154,8 +152,6 @@ Xclcbma cbm enb cbmm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd
 Xclcbmb cbmm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbn1 vbn enb cln vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbn2 cln enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-Xclcpca cpc enb cpcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-Xclcpcb cpcm enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclt0a t0 enb clt0m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclt0b clt0m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclt1a t1 enb clt1m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
@@ -164,12 +160,13 @@ Xclt2a t2 enb clt2m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=
 Xclt2b clt2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclt3a t3 enb clt3m vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclt3b clt3m enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-* vpc is 0.15 V below vdds when enabled, so a clamp to vss would leak 0.1 nA out of the core
-* diode at ff, 70 C and raise the bias current 0.4%. It is an NMOS to vdds instead, whose gate
-* then sits a volt below both ends.
+* vpc, n1c and the vbp copy leg (cpc, cpd) go to vdds, which is at vss in power-down. When
+* enabled the gate then sits below both ends and the clamp leaks nothing into the mirrors; clamps
+* to vss raised the core current 0.4% and the vbp branch 1% at ff, 70 C.
 Xclpc vpc enb vdds vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-* vbp goes to vdd, and cpd with it through a PMOS across the copy switch.
+Xcln1c n1c enb vdds vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcpc cpc enb vdds vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+Xclcpd cpd enb vdds vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 Xclbp vbp en_a vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-Xclcpd cpd en_a vbp vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 
 .ends milan_bias
