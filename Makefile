@@ -1,34 +1,47 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 # The layout script needs the klayout module, which the EDA interpreter holds.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/milan.toml
 TT := tt_1v20_27c
 
+# PYTHON
+# The benches run as "python3 -m milan.bench" under signoff, so the venv goes first on PATH.
+HOST_PYTHON := $(shell command -v python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 include mk/cosim.mk
 
-.PHONY: all test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs clean
 
-all: cosim
+all: venv cosim
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # CI
 test: unit cosim-smoke signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations simulate the extracted OTA cell, so the GDS is built first.
-signoff: cosim extracted
+signoff: venv cosim extracted
 	$(SIGNOFF) run signoff/milan_ota.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # WHOLE CIRCUIT AT TT
-tt: cosim
+tt: venv cosim extracted
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TT)
 	$(SIGNOFF) sim $(CONFIG) func --corner $(TT)
 
 # OTA CHARACTERISATION
-ota:
+ota: venv
 	$(SIGNOFF) sim $(CONFIG) ota_gm --schematic
 	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner $(TT)
 	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner ff_1v32_70c
@@ -42,7 +55,7 @@ build/gds/milan_ota.gds: layout/milan_ota.py
 	$(LAYOUT_PYTHON) layout/milan_ota.py
 
 # Magic writes each finger as a device; merged, the five OTAs simulate four times faster.
-extracted: build/extracted/milan_ota.merged.spice
+extracted: venv build/extracted/milan_ota.merged.spice
 
 build/extracted/milan_ota.merged.spice: build/gds/milan_ota.gds milan/netlist.py layout/magic.toml
 	$(SIGNOFF) extract layout/magic.toml milan_ota
@@ -63,7 +76,7 @@ CROSSING_BENCHES := wake ac powerdown startup ota_gm
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(corner)/$(bench).log))
 
 # Two simulations at a time, whatever -j make was given, the longest benches first.
-crossings: cosim extracted
+crossings: venv cosim extracted
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)
 	date '+%F %T' > $(CROSSING_DIR)/started
@@ -81,4 +94,4 @@ $(CROSSING_DIR)/%.log:
 		--samples 0 -j 1 --out $(CROSSING_DIR)/$*; echo "exit $$?"; } > $@ 2>&1
 
 clean: cosim-clean
-	rm -rf build
+	rm -rf build $(VENV)

@@ -14,9 +14,12 @@ CODES = range(16)
 # With the defaults the ladder's start-up stopped on 'timestep too small' at the input node.
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
 SWEEP = "ac dec 100 1 200"
+# The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
+TRIM_SWEEP = "ac dec 100 10 200"
 BAND = "ac lin 21 59 61"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
-# bridge drives it.
+# bridge drives it. With a 1 us edge the start-up transients stop on 'timestep too small' while
+# the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").
 EN_AT = 1e-3
 EN_EDGE = 200e-9
 
@@ -56,14 +59,12 @@ def preamble(corner, title, levels=("milan_ladder", "milan_core")):
 
 
 def enable(corner, en):
-    """Enable source: high, low, or rising at EN_AT in EN_EDGE.
-
-    With a 1 us edge the start-up transients stopped on 'timestep too small' 0.3 us into the edge,
-    at one corner or another, whatever the tolerances, integration method or iteration limit.
-    """
+    """Enable source through 1 kohm onto en_a: high, low, or rising at EN_AT in EN_EDGE."""
     if en == "rise":
-        return f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
-    return f"{corner.vddd if en else 0}"
+        wave = f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
+    else:
+        wave = f"{corner.vddd if en else 0}"
+    return f"ven en_s 0 {wave}\nren en_s en_a 1k\n"
 
 
 def supplies(corner):
@@ -95,66 +96,50 @@ cln outn 0 2p
 def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
     """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
     return supplies(corner) + f"""vsig sig 0 {signal}
-ven en_a 0 {enable(corner, en)}
-vhcm hold_cm 0 {corner.vddd if hold else 0}
+{enable(corner, en)}vhcm hold_cm 0 {corner.vddd if hold else 0}
 vhdm hold_dm 0 {corner.vddd if hold else 0}
 """ + driven_core(corner, code)
 
 
-def set_code(code, vddd):
-    return "\n".join(f"alter vt{k} dc={v}" for k, v in enumerate(bits(code, vddd)))
-
-
-def sweep_codes(prefix, vddd, band=False):
-    lines = []
-    for code in CODES:
-        lines += [set_code(code, vddd), SWEEP, "let h = mag(v(outp)-v(outn))",
-                  f"wrdata {prefix}_{code}.txt h"]
-        if band:
-            lines += [BAND, "let h = mag(v(outp)-v(outn))", f"wrdata {prefix}_band_{code}.txt h"]
-    return "\n".join(lines)
-
-
-def edges_of(folder, prefix):
-    edges = []
-    for code in CODES:
-        freq, mag = spice.table(folder / f"{prefix}_{code}.txt", 1)
-        edges.append(measure.edge_hz(freq, mag))
-    return edges
+def edge_of_code(corner, code, folder):
+    """Edge at 27 C of one trim code."""
+    deck = preamble(corner, f"MILAN trim code {code}") + fixture(corner, code)
+    deck += f".control\noption temp=27\n{TRIM_SWEEP}\nlet h = mag(v(outp)-v(outn))\n"
+    deck += f"wrdata trim_{code}.txt h\n.endc\n.end\n"
+    spice.run(deck, folder, f"trim_{code}")
+    freq, mag = spice.table(folder / f"trim_{code}.txt", 1)
+    return measure.edge_hz(freq, mag)
 
 
 def trim(corner):
-    """Trim code chosen at 27 C: the edge nearest 45 Hz, from the core's .ac at every code."""
+    """Trim code chosen at 27 C: the edge nearest 45 Hz, by bisection on the core's .ac."""
     folder = corner.folder / "trim"
-    deck = preamble(corner, "MILAN trim search") + fixture(corner, 0)
-    deck += f".control\noption temp=27\n{sweep_codes('trim', corner.vddd)}\n.endc\n.end\n"
-    spice.run(deck, folder, "trim")
-    edges = edges_of(folder, "trim")
-    code = measure.choose_code(edges)
+    code, edges = measure.search_code(lambda candidate: edge_of_code(corner, candidate, folder),
+                                      len(CODES))
     print(f"trim_code = {code}")
     print(f"trim_edge_hz = {edges[code]:.4g}")
     return code
 
 
 def ac(corner):
-    """Edge and rejection at the row's temperature with the code chosen at 27 C, in one run."""
+    """Edge and rejection at the row's temperature with the code chosen at 27 C."""
+    code = trim(corner)
     folder = corner.folder
-    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, 0) + ".control\n"
-    if corner.temp == 27:
-        deck += "option temp=27\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
-        trim_prefix = "row"
-    else:
-        deck += "option temp=27\n" + sweep_codes("trim", corner.vddd) + "\n"
-        deck += f"option temp={corner.temp}\n" + sweep_codes("row", corner.vddd, band=True) + "\n"
-        trim_prefix = "trim"
-    deck += ".endc\n.end\n"
+    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, code) + f""".control
+option temp={corner.temp:g}
+{SWEEP}
+let h = mag(v(outp)-v(outn))
+wrdata row.txt h
+{BAND}
+let h = mag(v(outp)-v(outn))
+wrdata row_band.txt h
+.endc
+.end
+"""
     spice.run(deck, folder, "ac")
-    edges = edges_of(folder, trim_prefix)
-    code = measure.choose_code(edges)
-    freq, mag = spice.table(folder / f"row_{code}.txt", 1)
-    band_freq, band_mag = spice.table(folder / f"row_band_{code}.txt", 1)
+    freq, mag = spice.table(folder / "row.txt", 1)
+    band_freq, band_mag = spice.table(folder / "row_band.txt", 1)
     ref = measure.gain_at(freq, mag, 10.0)
-    print(f"trim_code = {code}")
     print(f"f3db_hz = {measure.edge_hz(freq, mag):.5g}")
     print(f"rej60_db = {measure.db(ref / measure.gain_at(band_freq, band_mag, 60.0)):.5g}")
     print(f"rej59_61_db = {measure.band_rejection_db(band_freq, band_mag, ref, 59.0, 61.0):.5g}")
@@ -232,8 +217,8 @@ NODE_LOADS = {"n1": "198.61u", "l2": "170.44u", "n3": "194.88u", "l4": "143.24u"
 
 def bias_only(corner, code, en=True):
     """Level shifters and bias as in the core, without the ladder."""
-    return supplies(corner) + f"""ven en_a 0 {enable(corner, en)}
-{trim_pins(corner, code)}xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
+    return supplies(corner) + enable(corner, en) + trim_pins(corner, code) + f"""\
+xsen vdd vddd 0 en_a en_a_h en_a_hb milan_shift
 xst0 vdd vddd 0 trim0 trim0_h trim0_hb milan_shift
 xst1 vdd vddd 0 trim1 trim1_h trim1_hb milan_shift
 xst2 vdd vddd 0 trim2 trim2_h trim2_hb milan_shift
@@ -270,16 +255,9 @@ xcn_{node} {node}n 0 cap_cmim w={side} l={side}
     print(f"pm_deg = {min(margins.values()):.4g}")
 
 
-# Transients that start in power-down and cross the enable edge. In power-down vdds sags to a few
-# millivolts and the tails and the resistor string float, and the power-down operating point
-# failed at one corner or another. A 1 Tohm shunt on every node (1 pA at 1 V, against nanoampere
-# branches) gives each a DC path.
-EDGE_OPTIONS = ".options rshunt=1e12"
-
-
 def start_time(corner, deck, name, floor):
     # Steps of at most 5 us read the 2% settling time to a few microseconds.
-    deck += EDGE_OPTIONS + """
+    deck += """
 .control
 tran 20u 40m 0 5u
 let idd = -i(vdd)
@@ -333,7 +311,7 @@ xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
 
 def whole_deck(corner, code, title, signal, stop):
     deck = preamble(corner, title, levels=("milan_ladder", "milan_core", "milan_seq_dig"))
-    deck += whole(corner, code, signal) + EDGE_OPTIONS
+    deck += whole(corner, code, signal)
     deck += f"""
 .control
 tran 50u {stop} 0 50u
