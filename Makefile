@@ -41,12 +41,9 @@ tt: venv cosim extracted
 	$(SIGNOFF) sim $(CONFIG) func --corner $(TT)
 
 # OTA CHARACTERISATION
+# Schematic only: ota_noise names the devices of each group.
 ota: venv
-	$(SIGNOFF) sim $(CONFIG) ota_gm --schematic
-	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner $(TT)
-	$(SIGNOFF) sim $(CONFIG) ota_noise --schematic --corner ff_1v32_70c
-	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner $(TT)
-	$(SIGNOFF) sim $(CONFIG) ota_hd3 --schematic --corner ss_1v08_0c
+	$(SIGNOFF) sim $(CONFIG) ota_gm ota_noise ota_hd3 --schematic
 
 # OTA CELL LAYOUT
 gds: build/gds/milan_ota.gds

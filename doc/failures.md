@@ -85,19 +85,66 @@ circuit fault is now a missing vbp power-down clamp, aimed at the power-down ben
 - Start-up took 7.7 ms at ss, because a one-shot kick was too short for the 35 pF on vpc. The
   kick is now a weak PMOS into vnc, ended by two legs charging a 150 fF capacitor.
 
-## Noise row missed
-The input-referred noise from 0.5 to 40 Hz is 51.6 uVrms at ss, 53.4 uVrms at tt and 58.1 uVrms
-at ff, 70 C, against 40 uVrms (signoff run of 2026-12-24, schematic). Attempts so far, each
-measured on the OTA alone and then in the core:
+## Noise row missed by the first cell
+The first cell gave 51.6 uVrms at ss, 53.4 uVrms at tt and 58.1 uVrms at ff, 70 C, against
+40 uVrms (signoff run of 2026-12-24, schematic). Attempts, each measured on the OTA alone and
+then in the core:
 1. Output sources of 0.3 um by 20 um and sinks of 0.15 um by 80 um: 150 uVrms in the core at tt,
    dominated by flicker noise of the output branches.
 2. Sinks of 2 um by 80 um and output sources of 4 um by 80 um (320 um2): 53.8 uVrms at tt. The
    OTA noise factor is 14.9 at 10 Hz and 6.4 white.
 3. A 2:1 doublet with a division of fifteen: the OTA's integrated input noise fell by 21%, but
    HD3 of one pair at ss, 0 C rose to -55.1 dBc, too close to the row. Not kept.
-The white part is the shot noise of 1.8 nA output branches in weak inversion. The next step is
-output branches at an inversion coefficient of 2 or more, or a push-pull output that carries
-signal in both the sink and the source. The first OTA cell, whose output strings ran at a high
-inversion coefficient, had a noise factor of 4.5 on the ota_noise bench at ff_1v32_70c
-(schematic), but its 507 transistors stalled the ladder's operating point (section "Ladder
-operating point took minutes and failed"); the same inversion coefficient has to come from fewer, longer devices.
+4. The device shares at 10 Hz showed the cause: output sources 40%, sinks 26%, tails 26% (nearly
+   all flicker) and input devices 6% at ff, 70 C. An inversion coefficient of 2 or more at
+   1.8 nA needs NMOS 5000 times longer than wide, so we took the DC current out of the output
+   branches instead. 12.5 nA of the 20 nA a side is subtracted before the dividing diodes,
+   which leaves 0.75 nA in each branch for the same Gm, and every vbp source became a stack of
+   four 4u/10u devices. The OTA noise factor at ff, 70 C fell to 4.0, and the noise row to
+   32.8 uVrms at ff on the schematic and 32.3 uVrms with the extracted cell (section
+   "Results" of the README gives the run).
+
+## Subtraction (second cell)
+- A first subtracting PMOS from vbp into mirp added current instead of drawing it off, since the
+  pairs' drain current already flows into mirp from above. The subtraction is an NMOS sink.
+- NMOS sinks at mirp lost 30% of Gm, because the dividing diodes hold mirp at 0.1 V (90 mV at
+  ff, 70 C), where an 80 um stack is in triode and its output conductance takes the signal.
+  PMOS cascodes gated at vss between the pairs and the diodes now hold the subtracting drains
+  near 0.45 V.
+- With 2u tails but 1u CMFB tails and subtraction unit, the CMFB amplifier supplied half the
+  current the sinks drew and the outputs fell to 70 mV. Every vbp source now has the geometry of
+  the vbp diode.
+- The trim chose code 14 at ss with a division of eleven, because the larger input devices
+  load the nodes and the branch current fell. A division of ten moved the codes to 7 at tt,
+  11 at ss and 4 at ff.
+
+## The noise bench hid the CMFB loop
+ota_noise shorted each output to vcm, so the CMFB loop could not act and the output sources
+carried whatever the open loop gave them (0.93 nA against 0.65 nA in the sinks in one case). The
+source noise, and the noise factor, read high. The bench now shorts the outputs to each other
+and leaves the common mode to the CMFB loop.
+
+## The drawn cell broke MIM.g and LU.a
+- Two plates of 91.23 um square a side are 8323 um2 each, over the kit's largest MIM device of
+  5625 um2 (MIM.g). The layout cannot split them alone, because LVS merges parallel capacitors
+  by area and perimeter. The schematic now has three plates of 74.49 um square a side.
+- With 8 um wide output sources the middle rows of the source array lay over 20 um from a well
+  tie (LU.a). The array has a tie row every three rows.
+
+## Extracted cell five times slower
+Magic writes every finger and every finger row of a stack as a device: 476 MOS for the 124 of
+the schematic. The noise bench at ff took 8 minutes on its trim search alone. `make extracted`
+merges parallel fingers as LVS does and drops dummies, keeping every wiring capacitor, and both
+configurations simulate that netlist.
+
+## Edge drift at ff, 70 C (first cell)
+The first cell's edge rose 5.7% from 27 to 70 C at ff against 1.9% at tt. Operating points of
+the bias at code 5 show the core current rising 20.0% from 27 to 70 C at ff and 16.9% at tt,
+where UT and the rppd drift alone give 13.5%. Gate-drain leakage of the eight K-side devices
+(80 pA each at 70 C, 2.5% of the branch) accounts for part of the excess; the rest was not
+traced. The edge follows the bias current times
+the pairs' gm per current, which falls 13.4% (first cell) and 15.7% (second cell) over the same
+range at a fixed 10 nA. The second cell's pairs and subtraction therefore cancel more of the
+bias's rise: at ff the edge now moves from 45.2 Hz to 46.2 Hz (+2.2%) and the rejection stays
+above 43 dB at 70 C (schematic, trimmed ac at ff_1v32_70c). The leakage in the bias is left as
+it is.
