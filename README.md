@@ -10,7 +10,8 @@ The filter is a current-driven, load-terminated LC ladder whose two inductors ar
 Every state node then takes exactly two differential signals, so one differential-difference
 OTA (two PMOS weak-inversion input pairs summed into one output) drives each node. Five
 identical OTAs make the whole filter, each with its own CMFB amplifier and 25 pF of cap_cmim a
-side.
+side. In power-down every bias node is clamped, and the reset switches also hold each node pair
+at vcm whenever en_a is low (pd).
 
 ```
             vcm (0.45 V)                                         trim[3:0]
@@ -19,7 +20,7 @@ side.
              ^  |      \     /  \     /  |                           ^ en_a
              |  v       OTA3      OTA5 <-+ (self: RL)                |
              L2: OTA2 (n1 - n3)   L4: OTA4 (n3 - n5)             milan_shift (vddd to vdd)
-  milan_reset on every node pair: p,n to vcm (hold_cm), p to n (hold_dm)      ^
+  milan_reset on every node pair: p,n to vcm (hold_cm, pd), p to n (hold_dm)  ^
                                                                  milan_seq (vddd, 1 kHz)
 ```
 
@@ -44,36 +45,40 @@ to -34 dB.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet): `signoff run signoff/milan.toml` of
-2026-12-24, which ended SIGNOFF OPEN in 11 minutes on 8 cores. Each bench trims the core at 27 C
-(the code whose edge is nearest 45 Hz) and then measures at the row's temperature. Trim codes:
-8 at tt, 13 at ss, 2 at ff. Corners: tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C; the edge and
-rejection rows also run each corner at 0, 27 and 70 C.
+Figures from the schematic (no layout is drawn yet). The noise, HD3, supply, CMFB and mismatch
+rows are from `signoff run signoff/milan.toml` of 2026-12-24, which ended SIGNOFF OPEN in
+11 minutes on 8 cores. The power-down clamps of the bias and the reset cells came after that
+run, so the other rows are from `signoff sim signoff/milan.toml BENCH` of the present schematic
+at each corner. Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found
+by bisection because the edge rises with the code) and then measures at the row's temperature.
+Trim codes: 8 at tt, 13 at ss, 2 at ff. Corners: tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C;
+the edge and rejection rows also run each corner at 0, 27 and 70 C.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| edge, -3 dB relative to 10 Hz, 0 to 70 C (Hz) | 40 to 50 | 45.3 to 46.2 | 44.3 to 44.8 | 44.2 to 47.0 | met |
-| rejection at 60 Hz, least of 0 to 70 C (dB) | at least 30 | 43.8 | 43.3 | 39.9 | met |
+| edge, -3 dB relative to 10 Hz, 0 to 70 C (Hz) | 40 to 50 | 45.3 to 46.2 | 44.3 to 44.8 | 44.2 to 46.7 | met |
+| rejection at 60 Hz, least of 0 to 70 C (dB) | at least 30 | 43.8 | 43.3 | 42.0 | met |
 | rejection at 60 Hz, 30 mismatch samples at tt (dB) | at least 30 | 41.3 least | | | met |
 | input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 53.4 | 51.6 | 58.1 | missed, pending |
 | HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -72.5 | -70.9 | -72.2 | met |
 | active supply current (uA) | at most 1.5 at tt | 0.453 | 0.435 * | 0.527 * | met |
-| power-down current (nA) | at most 50 at ff | 1.55 * | 0.54 * | 20.8 | met |
+| power-down current (nA) | at most 50 at ff | 2.00 * | 0.57 * | 21.0 | met |
 | ready after en, whole circuit (ms) | at most 150 | 121.25 | 121.25 | 121.25 | met |
-| settling error when ready rises (mV) | at most 0.5 | 0.114 | 0.018 | 0.101 | met |
-| whole circuit, 60 Hz tone against 10 Hz tone (dB) | at least 30 | 45.3 | 43.2 | 36.2 | met |
+| settling error when ready rises (mV) | at most 0.5 | 0.096 | 0.036 | 0.120 | met |
+| whole circuit, 60 Hz tone against 10 Hz tone (dB) | at least 30 | 44.7 | 43.1 | 41.6 | met |
 | CMFB phase margin, least of five loops (deg) | at least 60 | 88.6 | 88.7 | 88.9 | met |
-| bias start-up to 2% (ms) | at most 20 | 0.12 | 0.14 | 0.10 | met |
-| stretch: least rejection 59 to 61 Hz (dB) | at least 40 | 43.3 | 43.3 | 34.6 | missed at ff |
+| bias start-up to 2% (ms) | at most 20 | 0.12 | 0.15 | 0.10 | met |
+| stretch: least rejection 59 to 61 Hz (dB) | at least 40 | 43.3 | 43.3 | 36.4 | missed at ff |
 | stretch: HD3, 30 mVpp at 10 Hz (dBc) | at most -50 | -69.3 | -69.6 | -69.6 | met |
 | model agreement, sequencer bench and flow | | | | | not built, pending |
 
 \* Outside the row's corner: `signoff sim signoff/milan.toml supply` at ss_1v08_0c and
-ff_1v32_70c, and `powerdown` at tt_1v20_27c and ss_1v08_0c, of the same day and schematic.
+ff_1v32_70c of the sign-off run's schematic, and `powerdown` at tt_1v20_27c and ss_1v08_0c of
+the present one.
 
 Known limits of this first cut:
 
-- The edge rises 5.7% from 27 C to 70 C at ff, against 1.9% at tt, which leaves 60 Hz 39.9 dB down
+- The edge rises 5.1% from 27 C to 70 C at ff, against 2.0% at tt, which leaves 60 Hz 42.0 dB down
   there. The 30 mismatch samples that `signoff sim signoff/milan.toml ac --corner ff_1v32_70c`
   also runs at ff, 70 C, with the bias before its p2d clamp, reached down to 26.4 dB in 4 of 30;
   the specification's mismatch row sits at the typical corner, where the least is 41.3 dB.

@@ -42,11 +42,28 @@ tt. After the bias change below, the same stop came at tt and ff, once in the bi
 level-shifter node, and the power-down operating point failed at tt. Tighter steps (5 us and
 1 us), trapezoidal integration, second-order gear, a larger iteration limit and other
 tolerances each cured one corner and not another; the stop always came 0.3 us into the 1 us
-edge. Two changes cured every corner: the start-up bench now raises en_a in 200 ns, as the
-sequencer's output bridge does in the whole circuit, and the benches that start in power-down
-put 1 Tohm from every node to ground (rshunt), since in power-down vdds sags to a few millivolts
-and the resistor string and the tails float. The cascode node p2d also gets a power-down clamp,
-so that it no longer floats.
+edge. The benches then raised en_a in 200 ns, as the sequencer's output bridge does in the
+whole circuit, and put 1 Tohm from every node to ground (rshunt). The shunt has since been
+replaced by power-down clamps (section "Power-down nodes held only by a 1 Tohm shunt").
+
+We looked again with the clamps in place, with en_a driven through 1 kohm and a 1 us edge:
+
+- tt, bias alone: stop at 0.56 us into the edge, trouble at the en_a shifter's inb, timestep
+  6.25e-18 s. The waveforms up to the stop show the shifter mid-flip: inb falls from 1.2 V to
+  0.1 V in 20 ns, couples through the pull-down gates and kicks the stack node pdam to -0.14 V
+  and en_a_h to -16 mV while neither side of the latch is driven. The stop comes as en_a_h
+  recrosses 0 V.
+- ss, loaded: stop at 0.3 us (en_a at 0.33 V), trouble at en_a. A 20 fF load on en_a moved the
+  stop to 0.45 us.
+- ff: both transients ran through.
+
+The cause could not be pinned to one device. With the shifter alone, or with the bias replaced
+by 5 fF on en_a_h, the 1 us edge ran. Replacing either pull-down stack of the shifter by one
+device also ran, and so did the same deck with another stop time or another set of saved
+vectors, so the stop depends on the step sequence rather than on one bias point. A sweep of
+the pull-down device through the bias of the stop showed a smooth current. We record it as a
+limit of ngspice 45 with the kit's PSP models: every bench raises en_a in 200 ns through
+1 kohm, as the sequencer's output bridge does, and a 1 us edge is not used.
 
 ## Rejection fell to 30.8 dB at ff, 70 C
 In the first whole sign-off run the edge at ff moved from 44.9 Hz at 27 C to 48.5 Hz at 70 C,
@@ -101,3 +118,48 @@ signal in both the sink and the source. The first OTA cell, whose output strings
 inversion coefficient, had a noise factor of 4.5 on the ota_noise bench at ff_1v32_70c
 (schematic), but its 507 transistors stalled the ladder's operating point (section "Ladder
 operating point took minutes and failed"); the same inversion coefficient has to come from fewer, longer devices.
+
+## Power-down nodes held only by a 1 Tohm shunt
+With en_a low the header left vdds at 2 to 3 mV, and the resistor string, vpc, n1c, the vbp
+copy leg (cpc, cpd), cbm and the drains of the legs that were switched off all sat between
+devices that were off (bias alone in power-down: vdds 1.8 mV at tt, a singular-matrix warning at
+r08). The benches that start in power-down put 1 Tohm on every node to give each a DC path.
+The bias now clamps vdds to vss with the header off, and every one of these nodes has a clamp
+driven by enb:
+
+| Node | Clamp in power-down |
+|---|---|
+| vdds | stack of two NMOS to vss |
+| cbm, t0 to t3 | stack of two NMOS to vss |
+| vpc, n1c, cpc, cpd | NMOS to vdds |
+
+The resistor string and rs then sit at 0 V through the string itself. Clamps to vss on vpc, n1c
+and the copy leg leaked into the mirrors when enabled. Single devices at 0.1 V and a stack on
+vpc raised the core current 0.4% and the vbp branch about 1% at ff, 70 C. Stacks of two on n1c,
+cpc and cpd still took the edge at ff, 70 C to 47.5 Hz and the rejection at 60 Hz from 39.9 dB
+to 36.4 dB. Taken to vdds, their gates sit below both ends when enabled.
+A PMOS from cpd to vbp was tried first. It put all of vdd across the copy cascode instead of the
+minimum-length copy switch, and the power-down current rose from 20.8 nA to 29.6 nA at ff, 70 C.
+With the clamps as above it is 21.0 nA.
+
+Note that the stacks on the leg drains still take some leakage from the legs that are switched
+in: at ff, 70 C about 0.5% of the vbn current, which lowers the edge there. With trim code 2
+the edge at ff, 70 C is 46.7 Hz and the rejection at 60 Hz 42.0 dB, against 47.0 Hz and
+39.9 dB before the clamps (signoff sim ac at ff_1v32_70c).
+
+In the whole circuit the operating point is taken before the sequencer's first event, with the
+hold lines at 0 V, so the ladder nodes and the OTAs floated too (at ss gmin stepping and source
+stepping both failed, and the nodes settled 10 to 30 mV above ground). Each reset cell now has a
+second pair of common-mode switches driven by en_a_hb, which hold every ladder node at vcm
+whenever the enable is low.
+
+## OTAs in power-down need a transient operating point
+With the benches' tolerances, two OTAs in power-down (vbp at vdd, vbn at vss, outputs held at
+vcm) already fail gmin and source stepping at tt and ss, while one converges. ngspice then takes
+a transient operating point, which finishes. The whole core in power-down does the same in some
+runs at tt and ss (func at tt, and wake, func and the loaded start-up at ss), and the loaded
+core at ss does so with rshunt as well. At ff it converges. The nodes are the OTA's own: the
+tails, the mirror and sink stacks, the output-source stacks and the CMFB nodes carry only
+subthreshold leakage in power-down. 1 Tohm on any one of these groups lets two OTAs converge at
+tt, and on the tails alone the whole core at tt, but not at ss. The OTA cell needs a power-down
+path of its own, so that no bench depends on the transient fallback.
