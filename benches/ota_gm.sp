@@ -19,12 +19,12 @@ vinp inap vcm dc {cm_offset} ac 0.5
 vinn inan vcm dc {cm_offset} ac -0.5
 
 * OTA INTO A DIFFERENTIAL SHORT
-xshort vdd 0 inap inan vcm vcm outsp outsn vcm vbp milan_ota
+xshort vdd 0 inap inan vcm vcm outsp outsn vcm vbp 0 milan_ota
 vshort outsp outsn 0
 
 * OTA INTO THE SMALLEST LADDER LOAD
 * The cell holds 25 pF a side; n5 adds 0.6 pF and the 2 pF output load.
-xload vddload 0 inap inan vcm vcm outlp outln vcm vbp milan_ota
+xload vddload 0 inap inan vcm vcm outlp outln vcm vbp 0 milan_ota
 cloadp outlp 0 2.6p
 cloadn outln 0 2.6p
 

@@ -16,7 +16,7 @@ vinp inap vcm sin(0 5m 10)
 vinn inan vcm sin(0 -5m 10)
 
 * OTA INTO A DIFFERENTIAL SHORT
-xdut vdd 0 inap inan vcm vcm outp outn vcm vbp milan_ota
+xdut vdd 0 inap inan vcm vcm outp outn vcm vbp 0 milan_ota
 vshort outp outn 0
 
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7

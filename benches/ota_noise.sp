@@ -17,7 +17,7 @@ vinn inan vcm dc 0 ac -0.5
 * OTA INTO A DIFFERENTIAL SHORT
 * The short between the outputs carries half the difference of the two side currents, and
 * leaves the common mode to the CMFB loop, so the output sources carry what the sinks do.
-xdut vdd 0 inap inan vcm vcm outp outn vcm vbp milan_ota
+xdut vdd 0 inap inan vcm vcm outp outn vcm vbp 0 milan_ota
 vshort outp outn 0
 hsense sense 0 vshort 1
 

@@ -28,6 +28,7 @@ SIZES = {
     "cmfb_pair": dict(w=8, l=8, series=1, fingers=1),     # xmc1 to xmc4
     "sense_diode": dict(w=1, l=10, series=1, fingers=3),  # xmcd
     "sense_mirror": dict(w=1, l=10, series=1, fingers=1),  # xmcm
+    "clamp": dict(w=0.3, l=0.13, series=2, fingers=1),    # xmz*, power-down clamps
     "plate": dict(side=74.49, count=3),                   # cap_cmim, square, per output
 }
 
@@ -37,10 +38,10 @@ GAP = 3.0              # between groups
 CHANNEL_X = 88.0       # first Metal3 trunk
 TRUNK_PITCH = 0.9
 TRUNKS = ["inap", "inan", "inbp", "inbn", "taila1", "taila2", "tailb1", "tailb2", "ct1", "ct2",
-          "vbp", "vcm", "sense", "cmfb", "vsub", "pdp", "pdn", "mirp", "mirn"]
+          "vbp", "vcm", "sense", "cmfb", "vsub", "pdp", "pdn", "mirp", "mirn", "pd"]
 OUT_TRUNK = {"outp": 106.0, "outn": 107.0}
 TOP_RAIL = (104.9, 108.1)   # TopMetal1 rails to the capacitor top plates
-PORTS = ["vdd", "vss", "inap", "inan", "inbp", "inbn", "outp", "outn", "vcm", "vbp"]
+PORTS = ["vdd", "vss", "inap", "inan", "inbp", "inbn", "outp", "outn", "vcm", "vbp", "pd"]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
@@ -228,6 +229,44 @@ def stack_array(name, kind, size, rows, mains):
     return cell, pins, height, strips[-1]
 
 
+def clamp_array(name, size, nets):
+    """One short two-gate NMOS a row, drain to the channel on Metal1, source on the rail.
+
+    The gates' contacts sit right of the rail strip, because on a 0.13 um gate a contact over the
+    device comes within 0.18 um of the source and drain strips (M1.b).
+    """
+    cell = layout.create_cell(name)
+    w, l, series = size["w"], size["l"], size["series"]
+    pitch = l + 0.38
+    strips = [0.15 + k * pitch for k in range(series + 1)]
+    gate_x = strips[-1] + 0.55
+    device = pcell("nmos", w=um(w * series), l=um(l), ng=series)
+    pins = Pins()
+    row_pitch = w + 1.7
+    first = 2.6
+    for k, net in enumerate(nets):
+        y0 = first + k * row_pitch
+        place(cell, device, 0, y0)
+        box(cell, "GatPoly", 0.34, y0 + w + 0.10, gate_x + 0.25, y0 + w + 0.42)
+        poly_contact(cell, gate_x, y0 + w + 0.26)
+        via(cell, "Metal1", "Metal2", strips[-1], y0 + w / 2)
+        hwire(cell, "Metal1", -0.5, strips[0], y0 + w / 2)
+        pins.add(net, "Metal1", -0.5, y0 + w / 2)
+        for x in strips[1:-1]:
+            box(cell, "Metal1", x - 0.08, y0 - 0.3, x + 0.08, y0 + w)  # M1.d, 0.09 um2
+    last = first + (len(nets) - 1) * row_pitch + w + 0.26
+    exit_y = last + 0.8
+    vwire(cell, "Metal1", gate_x, first + w + 0.26, exit_y)
+    hwire(cell, "Metal1", -0.5, gate_x, exit_y)
+    pins.add("gate", "Metal1", -0.5, exit_y)
+    top_tie = exit_y + 0.8
+    for y_tie in (0.0, top_tie):
+        tie(cell, "nmos", -0.2, strips[-1] + 0.15, y_tie + 0.3)
+        via(cell, "Metal1", "Metal2", strips[-1], y_tie + 0.8)
+    vwire(cell, "Metal2", strips[-1], 0.8, top_tie + 0.8)
+    return cell, pins, top_tie + 1.6, strips[-1]
+
+
 def place_array(built, y, nets):
     """Mirror an array so that its drains face the channel and its rail lies on the spine."""
     cell, pins, height, rail = built
@@ -409,6 +448,9 @@ sense_rows = ["tie", "dummy", "main", ("single", "cmfb"), "main", ("tie", ["gate
 sense_rows += ["main"] * (s["sense_diode"]["fingers"] - 2) + ["dummy", "tie"]
 add(place_array(stack_array("sense_mirror", "nmos", s["sense_diode"], sense_rows,
                             {"main": "diode"}), y, {"gate": "sense"}))
+clamped = ["taila1", "taila2", "tailb1", "tailb2", "ct1", "ct2", "pdp", "pdn", "mirp", "mirn",
+           "vsub", "sense"]
+add(place_array(clamp_array("clamps", s["clamp"], clamped), y, {"gate": "pd"}))
 nmos_top = y - GAP
 
 y += 2.0

@@ -11,8 +11,10 @@ from . import measure, netlist, spice
 ROOT = Path.cwd()
 CODES = range(16)
 # Currents here are nanoamperes, so the absolute tolerances sit well below the default.
-# With the defaults the ladder's start-up stopped on 'timestep too small' at the input node.
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
+# With the defaults the ladder's start-up stopped on 'timestep too small' at the input node. A
+# relative tolerance of 1e-4 kept the five-OTA core from any operating point at ss and ff (gmin
+# and source stepping failed, and the transient fallback stopped short of the real state).
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7"
 SWEEP = "ac dec 100 1 200"
 # The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
 TRIM_SWEEP = "ac dec 100 10 200"
@@ -235,7 +237,7 @@ def cmfb(corner):
     deck = preamble(corner, "MILAN common-mode loop gain", levels=()) + cell + bias_only(corner, code)
     control = []
     for node, side in NODE_LOADS.items():
-        deck += f"""xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp cmo_{node} cmg_{node} milan_ota_open
+        deck += f"""xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp 0 cmo_{node} cmg_{node} milan_ota_open
 vinj_{node} cmg_{node} cmo_{node} dc 0 ac 0
 xcp_{node} {node}p 0 cap_cmim w={side} l={side}
 xcn_{node} {node}n 0 cap_cmim w={side} l={side}

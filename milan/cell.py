@@ -28,7 +28,7 @@ def cmfb(corner):
             f".include {corner.header}", f".include {corner.netlist}", OPTIONS, cell,
             f"vdd vdd 0 {corner.vdd}", f"vcm vcm 0 {corner.vcm}", reference_bias()]
     for node, (side, extra) in LOADS.items():
-        deck += [f"xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp cmo_{node} cmg_{node} "
+        deck += [f"xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp 0 cmo_{node} cmg_{node} "
                  "milan_ota_open",
                  f"vinj_{node} cmg_{node} cmo_{node} dc 0 ac 0",
                  f"xcp_{node} {node}p 0 cap_cmim w={side} l={side}",

@@ -10,7 +10,10 @@ KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Warnings met on the way to a solution (singular matrix during gmin stepping) are not failures;
 # an analysis that gave up is.
+# A failed operating point silently becomes a transient one, which may stop short of the real
+# state (a dead filter, in one case), so it fails the run too.
 FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|[Tt]imestep too small|"
+                     r"Transient op started|"
                      r"doAnalyses|iteration limit reached|cannot open|[Nn]o such|unknown subckt|"
                      r"could not find")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -4,11 +4,11 @@
 * STATE NODES
 * Each node takes pair A and pair B (crossed) of its own OTA.
 * Every milan_ota already holds 25 pF of cap_cmim a side; the ladder adds the rest.
-xota1 vdd vss inp inn l2n l2p n1p n1n vcm vbp milan_ota
-xota2 vdd vss n1p n1n n3n n3p l2p l2n vcm vbp milan_ota
-xota3 vdd vss l2p l2n l4n l4p n3p n3n vcm vbp milan_ota
-xota4 vdd vss n3p n3n outn outp l4p l4n vcm vbp milan_ota
-xota5 vdd vss l4p l4n outn outp outp outn vcm vbp milan_ota
+xota1 vdd vss inp inn l2n l2p n1p n1n vcm vbp pd milan_ota
+xota2 vdd vss n1p n1n n3n n3p l2p l2n vcm vbp pd milan_ota
+xota3 vdd vss l2p l2n l4n l4p n3p n3n vcm vbp pd milan_ota
+xota4 vdd vss n3p n3n outn outp l4p l4n vcm vbp pd milan_ota
+xota5 vdd vss l4p l4n outn outp outp outn vcm vbp pd milan_ota
 
 * GROUNDED REMAINDERS
 * C1 84.2 pF, CL2 68.6 pF, C3 82.0 pF, CL4 55.8 pF, C5 25.6 pF a side, less 25 pF in each OTA

@@ -1,4 +1,4 @@
-.subckt milan_ota vdd vss inap inan inbp inbn outp outn vcm vbp
+.subckt milan_ota vdd vss inap inan inbp inbn outp outn vcm vbp pd
 
 * INPUT PAIRS
 * Each input pair is a multi-tanh doublet: two sub-pairs with a 4:1 width ratio in opposite
@@ -147,6 +147,36 @@ xmcp5 mcp_4 cmfb mcp_5 vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83
 xmcp6 mcp_5 cmfb mcp_6 vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u
 xmcp7 mcp_6 cmfb mcp_7 vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u
 xmcp8 mcp_7 cmfb vdd vdd sg13_lv_pmos w=40u l=10u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u
+
+* POWER-DOWN CLAMPS
+* pd is high while the bias is off. With vbp at vdd every branch of the cell is off, and the
+* tails, the subtraction nodes and the diodes would sit on leakage alone, where the core's
+* operating point failed at ss. Each is held at vss by two minimum-length NMOS in series, which
+* leak 60 pA each into a running cell at ff, 70 C (1u/1u devices leaked 2 nA).
+xmztaila11 taila1 pd zta1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u   ; 0.13 um: longer NMOS leak more in this kit
+xmztaila12 zta1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztaila21 taila2 pd zta2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztaila22 zta2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztailb11 tailb1 pd ztb1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztailb12 ztb1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztailb21 tailb2 pd ztb2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmztailb22 ztb2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzct11 ct1 pd zct1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzct12 zct1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzct21 ct2 pd zct2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzct22 zct2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzpdp1 pdp pd zpdp vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzpdp2 zpdp pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzpdn1 pdn pd zpdn vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzpdn2 zpdn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzmirp1 mirp pd zmirp vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzmirp2 zmirp pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzmirn1 mirn pd zmirn vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzmirn2 zmirn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzvsub1 vsub pd zsub vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzvsub2 zsub pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzsense1 sense pd zsense vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmzsense2 zsense pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * NODE CAPACITORS
 * 25 pF a side of each ladder node is drawn with the cell, in three plates a side, each under the
