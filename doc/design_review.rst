@@ -85,3 +85,110 @@ Checked and found sound in the same review: the node equations and signs of the 
 down to 34 dB, the active-current budget, the sensitivity of the rejection to mismatch,
 rppd drift, en toggling at any phase, a stopped clock, and switch resistance and charge
 injection at release.
+
+Review of the first cut
+=======================
+
+The landed first cut was read and run: a clean-clone CI, the ff, 70 C mismatch run, the wake
+and function waveforms, and the OTA's noise broken down by device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At 10 Hz the output sources carried 47 to 51% of the OTA's output noise, the tails 22 to
+       26% and the input devices 5%. Noise factor 14.9, noise row 51.6 to 58.1 uVrms.
+     - row fails
+     - 12.5 nA of the 20 nA a side is subtracted before the dividers, so the output branches
+       carry 0.75 nA for the same Gm; vbp sources are four-high 4u/10u stacks (milan_ota
+       characterisation, "Why the output branches set the noise").
+     - ``ota_noise`` prints the share of each device group; row ``noise`` at every corner.
+   * - N2
+     - 3 of 30 mismatch samples at ff, 70 C below 30 dB (least 26.6 dB); the row ran at tt alone.
+     - row fails
+     - The row runs at every corner; the new cell's tails and subtraction track, and the edge
+       drifts less (N3).
+     - Row ``rejection_mismatch`` at three corners.
+   * - N3
+     - Edge +5.7% from 27 to 70 C at ff (tt +1.9%); rejection 39.9 dB and 59 to 61 Hz 34.6 dB.
+     - row at risk
+     - The bias current rises 20% from 27 to 70 C at ff against 13.5% from UT and rppd; part is
+       gate-drain leakage in the beta multiplier. The second cell's gm per current falls
+       faster, which cancels more of it (Design failures, "Edge drift at ff, 70 C").
+     - Rows ``edge`` and ``rejection`` at 0, 27 and 70 C.
+   * - N4
+     - ``.options rshunt=1e12`` in startup, wake and func hid floating nodes in power-down.
+     - row at risk
+     - Clamps on every power-down node of milan_bias, common-mode switches on en_a_hb in
+       milan_reset, and clamps in milan_ota on the tails, the subtraction nodes and the
+       diodes. No bench sets rshunt, and a transient operating point fails a run.
+     - startup, wake, func and powerdown at three corners.
+   * - N5
+     - ``make tt`` stopped on a fresh machine whose python3 has no numpy.
+     - minor
+     - ``make`` builds .venv from requirements.txt and the co-simulation library itself.
+     - ``make tt`` in a fresh clone with an empty HOME and a system python without numpy.
+   * - N6
+     - A 1 us enable edge stopped the transient on 'timestep too small'.
+     - minor
+     - Recorded as a simulator limit (Design failures, "Start-up transients stopped at the
+       enable edge"); benches drive 200 ns edges through 1 kohm.
+     - startup and wake at three corners.
+
+Review of the second OTA cell
+=============================
+
+The redesigned milan_ota was reviewed by reading the specification, the architecture and the
+new cell alone, and by simulating the cell at the three corners (ota_gm, ota_noise and
+ota_hd3 and decks of the reviewer's own).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ff, 70 C the diode stacks run at VGS = VDS of 44 mV (mirp, mirn), 86 mV (vsub) and
+       39 mV (sense), under the 4 UT (118 mV) of saturation. The sink-to-diode ratio is 0.131
+       instead of 0.100 (tt 0.104), the CMFB mirror gives 0.69 instead of 0.33 (output common
+       mode +24 mV), and Gm with a PTAT bias falls 2.9% from 27 to 70 C at ff.
+     - row at risk
+     - None in this cell. Raising the diodes' current density eightfold costs a fourfold sink
+       area or sixteen-high stacks and their flicker noise. The rows hold: at ff the edge
+       moves from 45.2 to 46.2 Hz and the rejection stays above 43 dB at 70 C.
+     - Rows ``edge`` and ``rejection`` at 0, 27 and 70 C; stretch row ``rejection_59_61``.
+   * - V2
+     - The output branches of 0.75 nA limit the output current to about 0.86 nA a side. The
+       busiest OTAs need 29.6 nA a side per volt of input at 45 Hz and 14.3 nA/V at 60 Hz, so
+       the output clips near 25 mV peak of input at 45 Hz and 53 mV peak at 60 Hz (ideal
+       Gm-C model of the ladder; a 120 mVpp input at 45 Hz is compressed 4.2 dB on the
+       schematic at tt).
+     - integration
+     - The input range is stated with the port table (README, "Ports"); mains pickup at the
+       input must stay within it. More range costs noise (less subtraction) or a push-pull
+       output.
+     - Rows ``hd3`` and ``hd3_30mvpp`` at 10 Hz; the range itself is not a row.
+   * - V3
+     - In power-down the cmfb node has no clamp and an OTA leaks 3.2 nA at ff, 70 C, 1.6 nA of
+       it through xmcm and the cmfb diode; vsub, mirp and sense are held by idle diodes alone.
+     - minor
+     - Clamps on mirp, mirn, vsub, sense, pdp, pdn and the six tails (pd port). cmfb keeps its
+       diode to vdd, since a clamp there needs a second control line.
+     - Row ``powerdown_current`` at ff, 70 C.
+
+Checked and found sound in the same review: tail, cascode and subtracting-stack headroom at ss,
+1.08 V, 0 C (least margin 128 mV), junction and gate leakage into the running cell at ff, 70 C
+(165 pA into each pd node, common mode), the CMFB loop's sign, recovery from either rail and
+settling after hold_cm releases, DC gain (41.6 dB at ff), wake from power-down into the
+intended state with no second stable state found, and mismatch over 30 seeds (output offset
+current 7.3 pA a side at tt, Gm 0.65%).

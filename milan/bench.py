@@ -15,6 +15,15 @@ CODES = range(16)
 # relative tolerance of 1e-4 kept the five-OTA core from any operating point at ss and ff (gmin
 # and source stepping failed, and the transient fallback stopped short of the real state).
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7"
+# Transients that cross the enable edge stop on 'timestep too small' while the enable level
+# shifter flips, at one corner with one integration method and at another with another (Design
+# failures, "Start-up transients stopped at the enable edge"). Such a run is repeated once with
+# each of these in turn, and the first that passes is kept.
+EDGE_OPTIONS = [".options method=trap reltol=1e-3 abstol=1e-13 vntol=1e-7",
+                ".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
+                ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"]
+# Power-down current above which a run is taken as not in power-down before the edge.
+ASLEEP_A = 100e-9
 SWEEP = "ac dec 100 1 200"
 # The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
 TRIM_SWEEP = "ac dec 100 10 200"
@@ -66,7 +75,9 @@ def enable(corner, en):
         wave = f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
     else:
         wave = f"{corner.vddd if en else 0}"
-    return f"ven en_s 0 {wave}\nren en_s en_a 1k\n"
+    # 50 fF stands for the pin and its wire. With only the level shifter's gates on en_a the bias
+    # alone stopped on 'timestep too small' at en_a 4 us after the edge at ss.
+    return f"ven en_s 0 {wave}\nren en_s en_a 1k\ncen en_a 0 50f\n"
 
 
 def supplies(corner):
@@ -75,6 +86,38 @@ vdd vdd 0 {corner.vdd}
 vddd vddd 0 {corner.vddd}
 vcm vcm 0 {corner.vcm}
 """
+
+
+def run_from_power_down(deck, folder, name):
+    """Run a transient that starts in power-down and crosses the enable edge.
+
+    Its operating point may come from ngspice's transient fallback, because the caller checks
+    the power-down state before the edge. The options line (OPTIONS) is replaced by each of
+    EDGE_OPTIONS in turn until one run gets through the edge.
+    """
+    if OPTIONS not in deck:
+        raise spice.SimulationError(f"{name}: the deck has no options line to replace")
+    stops = []
+    for options in EDGE_OPTIONS:
+        try:
+            log = spice.run(deck.replace(OPTIONS, options), folder, name, transient_op=True)
+        except spice.SimulationError as error:
+            if "imestep too small" not in str(error):
+                raise
+            stops.append(options.split()[1])
+            continue
+        print(f"{name}: {options[len('.options '):]}" + (f" after stops with {', '.join(stops)}"
+                                                         if stops else ""))
+        return log
+    raise spice.SimulationError(f"{name}: timestep too small with every integration setting")
+
+
+def check_asleep(t, idd, name):
+    """Fail unless the supply current just before the enable edge is a power-down current."""
+    asleep = abs(measure.mean_current(t, idd, EN_AT / 2, EN_AT * 0.95))
+    if asleep > ASLEEP_A:
+        raise measure.MeasureError(f"{name}: {asleep * 1e9:.3g} nA before the enable edge, "
+                                   f"not in power-down")
 
 
 def trim_pins(corner, code):
@@ -198,7 +241,9 @@ wrdata idd.txt i(vdd) i(vddd) i(vcm)
 .endc
 .end
 """
-    spice.run(deck, corner.folder, "supply")
+    # In power-down the operating point may come from the transient fallback; the current is read
+    # from 10 ms on, when every clamped node has settled.
+    spice.run(deck, corner.folder, "supply", transient_op=not en)
     t, *currents = spice.table(corner.folder / "idd.txt", 3)
     total = sum(abs(measure.mean_current(t, i, 0.01, 0.03)) for i in currents)
     print(f"{name} = {total * scale:.4g}")
@@ -268,8 +313,9 @@ wrdata idd.txt idd
 .end
 """
     folder = corner.folder / name
-    spice.run(deck, folder, name)
+    run_from_power_down(deck, folder, name)
     t, idd = spice.table(folder / "idd.txt", 1)
+    check_asleep(t, idd, name)
     final = measure.mean_current(t, idd, 0.035, 0.04)
     if final < floor:
         # A core that never left its zero-current state settles at once on leakage; count it
@@ -318,7 +364,8 @@ def whole_deck(corner, code, title, signal, stop):
 .control
 tran 50u {stop} 0 50u
 let vo = v(outp)-v(outn)
-wrdata whole.txt vo v(ready)
+let idd = -i(vdd)
+wrdata whole.txt vo v(ready) idd
 .endc
 .end
 """
@@ -330,8 +377,9 @@ def wake(corner):
     code = trim(corner)
     stop = EN_AT + 0.26
     deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", "vsig sig 0 dc 10m", stop)
-    spice.run(deck, corner.folder, "wake")
-    t, vo, ready = spice.table(corner.folder / "whole.txt", 2)
+    run_from_power_down(deck, corner.folder, "wake")
+    t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
+    check_asleep(t, idd, "wake")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
     settled = measure.mean_current(t, vo, EN_AT + 0.23, stop)
     error = abs(np.interp(t_ready, t, vo) - settled)
@@ -347,8 +395,9 @@ def func(corner):
     signal = (f"vsig10 sig mid sin(0 10m 10 {start})\n"
               f"vsig60 mid 0 sin(0 10m 60 {start})")
     deck = whole_deck(corner, code, "MILAN whole circuit, 10 Hz and 60 Hz tones", signal, stop)
-    spice.run(deck, corner.folder, "func")
-    t, vo, ready = spice.table(corner.folder / "whole.txt", 2)
+    run_from_power_down(deck, corner.folder, "func")
+    t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
+    check_asleep(t, idd, "func")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
     if t_ready > start:
         raise measure.MeasureError("ready rose after the tones started")

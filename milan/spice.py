@@ -10,12 +10,13 @@ KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Warnings met on the way to a solution (singular matrix during gmin stepping) are not failures;
 # an analysis that gave up is.
-# A failed operating point silently becomes a transient one, which may stop short of the real
-# state (a dead filter, in one case), so it fails the run too.
 FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|[Tt]imestep too small|"
-                     r"Transient op started|"
                      r"doAnalyses|iteration limit reached|cannot open|[Nn]o such|unknown subckt|"
                      r"could not find")
+# A failed operating point silently becomes a transient one, which may stop short of the real
+# state (a dead filter, in one case). Only a run that starts in power-down and proves that state
+# itself may take it.
+TRANSIENT_OP = re.compile(r"Transient op started")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -30,8 +31,11 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name):
-    """Write DECK to folder/name.sp, run ngspice in batch there, return its log."""
+def run(deck_text, folder, name, transient_op=False):
+    """Write DECK to folder/name.sp, run ngspice in batch there, return its log.
+
+    With transient_op the run may reach its operating point by ngspice's transient fallback.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -42,7 +46,8 @@ def run(deck_text, folder, name):
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    bad = [line for line in text.splitlines()
+           if FAILURE.search(line) or (not transient_op and TRANSIENT_OP.search(line))]
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {code}): " + " | ".join(bad[:3]))
     return text
