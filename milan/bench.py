@@ -19,9 +19,15 @@ OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7"
 # shifter flips, at one corner with one integration method and at another with another (Design
 # failures, "Start-up transients stopped at the enable edge"). Such a run is repeated once with
 # each of these in turn, and the first that passes is kept.
-EDGE_OPTIONS = [".options method=trap reltol=1e-3 abstol=1e-13 vntol=1e-7",
-                ".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
-                ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"]
+# Trapezoidal integration comes last and only at 1e-4, since at 1e-3 its ringing on the supply
+# current put the bias's 2% settling at 3 to 22 ms where gear reads 0.1 ms. The start-up bench
+# tries gear at 1e-3 first, whose power-down operating point converges, because gear at 1e-4
+# crawled at 12 us in the loaded start-up at tt. The whole circuit tries gear at 1e-4 first,
+# because gear at 1e-3 crawled at 0.5 us there, as the sequencer's hold lines rose.
+EDGE_OPTIONS = [".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
+                ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
+                ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7"]
+WHOLE_OPTIONS = [EDGE_OPTIONS[1], EDGE_OPTIONS[0], EDGE_OPTIONS[2]]
 # Power-down current above which a run is taken as not in power-down before the edge.
 ASLEEP_A = 100e-9
 SWEEP = "ac dec 100 1 200"
@@ -88,17 +94,17 @@ vcm vcm 0 {corner.vcm}
 """
 
 
-def run_from_power_down(deck, folder, name):
+def run_from_power_down(deck, folder, name, settings=EDGE_OPTIONS):
     """Run a transient that starts in power-down and crosses the enable edge.
 
     Its operating point may come from ngspice's transient fallback, because the caller checks
     the power-down state before the edge. The options line (OPTIONS) is replaced by each of
-    EDGE_OPTIONS in turn until one run gets through the edge.
+    settings in turn until one run gets through the edge.
     """
     if OPTIONS not in deck:
         raise spice.SimulationError(f"{name}: the deck has no options line to replace")
     stops = []
-    for options in EDGE_OPTIONS:
+    for options in settings:
         try:
             log = spice.run(deck.replace(OPTIONS, options), folder, name, transient_op=True)
         except spice.SimulationError as error:
@@ -353,6 +359,9 @@ vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
 ren en_s en 1k
 rclk clk_s clk 1k
 xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
+cen en_a 0 50f
+chcm hold_cm 0 50f
+chdm hold_dm 0 50f
 {signal}
 """ + driven_core(corner, code)
 
@@ -376,8 +385,11 @@ def wake(corner):
     """Ready time after en, and the output's distance from its settled value when ready rises."""
     code = trim(corner)
     stop = EN_AT + 0.26
-    deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", "vsig sig 0 dc 10m", stop)
-    run_from_power_down(deck, corner.folder, "wake")
+    # The 10 mV input ramps in during power-down, before en rises. Applied from the start it
+    # left the transient crawling at 0.5 us at tt as the hold lines rose.
+    signal = f"vsig sig 0 pwl(0 0 {EN_AT * 0.2} 0 {EN_AT * 0.7} 10m)"
+    deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", signal, stop)
+    run_from_power_down(deck, corner.folder, "wake", WHOLE_OPTIONS)
     t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
     check_asleep(t, idd, "wake")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
@@ -395,7 +407,7 @@ def func(corner):
     signal = (f"vsig10 sig mid sin(0 10m 10 {start})\n"
               f"vsig60 mid 0 sin(0 10m 60 {start})")
     deck = whole_deck(corner, code, "MILAN whole circuit, 10 Hz and 60 Hz tones", signal, stop)
-    run_from_power_down(deck, corner.folder, "func")
+    run_from_power_down(deck, corner.folder, "func", WHOLE_OPTIONS)
     t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
     check_asleep(t, idd, "func")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)

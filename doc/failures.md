@@ -210,3 +210,36 @@ tails, the mirror and sink stacks, the output-source stacks and the CMFB nodes c
 subthreshold leakage in power-down. 1 Tohm on any one of these groups lets two OTAs converge at
 tt, and on the tails alone the whole core at tt, but not at ss. The OTA cell needs a power-down
 path of its own, so that no bench depends on the transient fallback.
+Resolved in the second cell: milan_ota now has a pd input (en_a_hb) and clamps its tails,
+pdp, pdn, the diodes and sense to vss in power-down. The clamps are two 0.3u/0.13u NMOS in
+series each; 1u/1u clamps leaked 1.5 to 2 nA each into the running cell at ff, 70 C and took Gm
+to nothing. The minimum-length stacks leak 60 pA (Gm 1% lower at ff, 70 C).
+
+## Operating points missed at a relative tolerance of 1e-4
+With the five second-cell OTAs the trimmed core found no operating point at ss and ff with
+reltol 1e-4 (gmin and source stepping failed), and ngspice's transient fallback ran for its
+default 10 us and stopped in a state with vbp at 1.13 V and the outputs at 80 mV. The trim
+search then read an edge of 15 Hz at one code and failed on edges that did not rise with the
+code. A 40 ms transient from that state reached the real operating point, so it was no second
+stable state. At reltol 1e-3 the same deck converges directly in 4 s, and the edge read at that
+code (48.26 Hz) lies between those of its neighbours. The benches
+without an enable edge now use 1e-3 and the tight absolute tolerances, and a transient
+operating point fails every run but those that start in power-down, which check that state
+before the edge.
+
+## Enable edge, second cell
+With the second cell's clamps on en_a_hb the enable edge again stopped on 'timestep too small',
+now with gear at 1e-4 at ff, with gear at 1e-3 at tt and ss, and with trapezoidal integration at
+1e-4 (after crawling) at tt. No one setting passed at every corner. The bias alone at ss stopped
+4 us after the edge at en_a, a node with only the level shifter's gates behind 1 kohm, and
+passed with every setting once 50 fF of pin and wire capacitance was added. The benches that
+cross the edge now run once with each of gear at 1e-3, gear at 1e-4 and trapezoidal at 1e-4, in
+that order, and keep the first run that gets through; each run prints the setting it used.
+Trapezoidal integration at 1e-3 put the bias's start-up at 3 ms at tt and 22 ms at ss, where gear
+reads 0.1 ms, because it rings on the supply current that the bench reads. Gear at 1e-4 from a
+transient operating point crawled at 12 us in the loaded start-up at tt, so gear at 1e-3, whose
+power-down operating point converges, goes first there. In the whole circuit at tt gear at 1e-3
+crawled at 0.5 us instead, as the sequencer's hold lines rose, so the wake and function benches
+try gear at 1e-4 first. The wake bench's 10 mV input, applied from the start, still crawled
+there at 0.5 us; it now ramps in from 0.2 to 0.7 ms, in power-down and before en rises. A run that crawls is not caught by a count; it stops at signoff's
+time-out and fails.
