@@ -10,13 +10,16 @@ The filter is a current-driven, load-terminated LC ladder whose two inductors ar
 Every state node then takes exactly two differential signals, so one differential-difference
 OTA (two PMOS weak-inversion input pairs summed into one output) drives each node. Five
 identical OTAs make the whole filter, each with its own CMFB amplifier and 25 pF of cap_cmim a
-side. In power-down every bias node is clamped, and the reset switches also hold each node pair
+side. Each OTA subtracts most of its pairs' DC current before the dividing mirrors, so that its
+output branches, which set its noise, carry 0.75 nA. The OTA cell is drawn by a klayout.db script
+and every bench simulates its extracted netlist. In power-down every bias node and every
+OTA node that would sit on leakage is clamped, and the reset switches also hold each node pair
 at vcm whenever en_a is low (pd).
 
 ```
             vcm (0.45 V)                                         trim[3:0]
              |                                                       |
- inp/inn --> OTA1 -> n1 --C2-- n3 --C4-- n5 ---------> outp/outn     milan_bias --> vbp, vbn
+ inp/inn --> OTA1 -> n1 --C2-- n3 --C4-- n5 ---------> outp/outn     milan_bias --> vbp     
              ^  |      \     /  \     /  |                           ^ en_a
              |  v       OTA3      OTA5 <-+ (self: RL)                |
              L2: OTA2 (n1 - n3)   L4: OTA4 (n3 - n5)             milan_shift (vddd to vdd)
@@ -31,7 +34,7 @@ at vcm whenever en_a is low (pd).
 | vdd, vss | supply | analog | 1.08 to 1.32 V |
 | vddd | supply | digital | sequencer, trim pins and level-shifter inputs, 1.08 to 1.32 V, independent of vdd |
 | vcm | input | analog | common mode, 0.45 V; draws leakage only |
-| inp, inn | input | analog | from the instrumentation amplifier, common mode vcm |
+| inp, inn | input | analog | from the instrumentation amplifier, common mode vcm; see the input range below |
 | outp, outn | output | analog | filter node n5, common mode vcm; see the load limit below |
 | en | input | vddd | enable, asynchronous; low holds the sequencer in reset; low while vddd ramps up |
 | clk | input | vddd | 1 kHz |
@@ -43,47 +46,55 @@ output may drive only MOS gates: at most 2 pF a side, no resistive or switched-c
 input, and at most 10 pA of leakage a side. A 1 Mohm load to common mode would take the gain
 to -34 dB.
 
+The OTAs' output branches carry 0.75 nA, so an OTA delivers at most about 0.86 nA a side. The
+busiest nodes need 29.6 nA a side per volt of differential input at 45 Hz and 14.3 nA/V at
+60 Hz, so the filter clips near 50 mVpp of differential input at the edge and near 100 mVpp at
+60 Hz (ideal Gm-C model of the ladder; on the schematic at tt a 120 mVpp input at 45 Hz is
+compressed by 4.2 dB). Mains pickup at the input must stay within that.
+
 ## Results
 
-Figures from the schematic (no layout is drawn yet). The noise, HD3, supply, CMFB and mismatch
-rows are from `signoff run signoff/milan.toml` of 2026-12-24, which ended SIGNOFF OPEN in
-11 minutes on 8 cores. The power-down clamps of the bias and the reset cells came after that
-run, so the other rows are from `signoff sim signoff/milan.toml BENCH` of the present schematic
-at each corner. Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found
-by bisection because the edge rises with the code) and then measures at the row's temperature.
-Trim codes: 8 at tt, 13 at ss, 2 at ff. Corners: tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C;
-the edge and rejection rows also run each corner at 0, 27 and 70 C.
+Figures of the whole sign-off of 2026-12-24 in a clean clone (`.ci/run`, commit e3c8bc6, which
+ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; still running when these figures were read; ff wake and func and the ac rows had not finished, so they come from `signoff sim` runs of the same design named below). Every
+OTA is the extracted cell (Magic's netlist with its fingers merged); the bias, the reset
+switches, the level shifters and the ladder's own capacitors and wire loads are schematic.
+Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found by bisection)
+and then measures at the row's temperature. Corners: tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V
+70 C; the edge and rejection rows also run each corner at 0, 27 and 70 C, and the mismatch row
+30 samples at each corner.
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| edge, -3 dB relative to 10 Hz, 0 to 70 C (Hz) | 40 to 50 | 45.3 to 46.2 | 44.3 to 44.8 | 44.2 to 46.7 | met |
-| rejection at 60 Hz, least of 0 to 70 C (dB) | at least 30 | 43.8 | 43.3 | 42.0 | met |
-| rejection at 60 Hz, 30 mismatch samples at tt (dB) | at least 30 | 41.3 least | | | met |
-| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 53.4 | 51.6 | 58.1 | missed, pending |
-| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -72.5 | -70.9 | -72.2 | met |
-| active supply current (uA) | at most 1.5 at tt | 0.453 | 0.435 * | 0.527 * | met |
-| power-down current (nA) | at most 50 at ff | 2.00 * | 0.57 * | 21.0 | met |
-| ready after en, whole circuit (ms) | at most 150 | 121.25 | 121.25 | 121.25 | met |
-| settling error when ready rises (mV) | at most 0.5 | 0.096 | 0.036 | 0.120 | met |
-| whole circuit, 60 Hz tone against 10 Hz tone (dB) | at least 30 | 44.7 | 43.1 | 41.6 | met |
-| CMFB phase margin, least of five loops (deg) | at least 60 | 88.6 | 88.7 | 88.9 | met |
-| bias start-up to 2% (ms) | at most 20 | 0.12 | 0.15 | 0.10 | met |
-| stretch: least rejection 59 to 61 Hz (dB) | at least 40 | 43.3 | 43.3 | 36.4 | missed at ff |
-| stretch: HD3, 30 mVpp at 10 Hz (dBc) | at most -50 | -69.3 | -69.6 | -69.6 | met |
+| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 28.9 | 26.6 | 33.7 | clean-clone run |
+| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -75.3 | -71.9 | -73.7 | clean-clone run |
+| stretch: HD3, 30 mVpp (dBc) | at most -50 | -66.9 | -69.5 | -70.0 | clean-clone run |
+| active supply current (uA) | at most 1.5 at tt | 0.424 | | | clean-clone run |
+| power-down current (nA) | at most 50 at ff | | | 28.6 | clean-clone run |
+| bias start-up to 2% (ms) | at most 20 | 0.83 | 1.14 | 0.64 | clean-clone run |
+| ready after en (ms) | at most 150 | 121.25 | 121.25 | 121.25 | clean-clone run (ff: `signoff sim ... wake`) |
+| settling error at ready (mV) | at most 0.5 | 0.046 | 0.114 | 0.066 | clean-clone run (ff: `signoff sim ... wake`) |
+| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.9 | 45.0 | 44.4 | clean-clone run (ff: `signoff sim ... func`) |
+| CMFB phase margin, least of five loops (deg) | at least 60 | 88.4 | 88.5 | 89.2 | clean-clone run |
+| edge, 0 to 70 C at ff (Hz) | 40 to 50 | | | 44.1 to 44.7 | `signoff sim ... ac --corner ff_1v32_70c --samples 30` |
+| rejection at 60 Hz, least of 0 to 70 C at ff (dB) | at least 30 | | | 43.5 | same |
+| rejection at 60 Hz, 30 mismatch samples at ff (dB) | at least 30 | | | 42.1 least | same |
+| stretch: least rejection 59 to 61 Hz at ff (dB) | at least 40 | | | 43.4 | same |
 | model agreement, sequencer bench and flow | | | | | not built, pending |
 
-\* Outside the row's corner: `signoff sim signoff/milan.toml supply` at ss_1v08_0c and
-ff_1v32_70c of the sign-off run's schematic, and `powerdown` at tt_1v20_27c and ss_1v08_0c of
-the present one.
+The drawn OTA cell alone (signoff/milan_ota.toml, SIGNOFF PASS in the same run): DRC clean, LVS
+match, 108.1 by 477.7 um, CMFB phase margin with its ladder load at least 88 deg at every
+corner (doc/layout.md).
 
-Known limits of this first cut:
+Known limits:
 
-- The edge rises 5.1% from 27 C to 70 C at ff, against 2.0% at tt, which leaves 60 Hz 42.0 dB down
-  there. The 30 mismatch samples that `signoff sim signoff/milan.toml ac --corner ff_1v32_70c`
-  also runs at ff, 70 C, with the bias before its p2d clamp, reached down to 26.4 dB in 4 of 30;
-  the specification's mismatch row sits at the typical corner, where the least is 41.3 dB.
-- The noise row is missed by 29% to 45%; signoff/pending gives the figures and the attempts.
-- The OTA cell is not drawn; every figure is from the schematic with estimated wire loads.
+- The trim puts the edge within 2% of 45 Hz at 27 C; at ff the edge still rises about 1% from
+  27 to 70 C, mostly because the bias current rises faster than UT there (Design failures,
+  "Edge drift at ff, 70 C").
+- The filter clips near 50 mVpp of input at the edge and 100 mVpp at 60 Hz (Ports).
+- The crossings in doc/crossings.md are those of the first OTA cell; the run of the present
+  cell is not recorded yet (signoff/pending).
+- Benches that cross the enable edge retry it with up to three integration settings, because
+  ngspice stops or crawls at the enable level shifter's flip at one corner or another.
 
 ## Use
 
@@ -124,8 +135,9 @@ with its figure and reason, in signoff/pending.
 |---|---|
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
-| milan/ | the benches' measurements and trim search (Python) |
+| layout/ | the OTA cell's klayout.db script, its snapshot script and Magic's extraction configuration |
+| milan/ | the benches' measurements, trim search and extracted-netlist merge (Python) |
 | benches/ | the OTA characterisation decks |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests and the co-simulation smoke deck |
-| doc/ | design review, OTA characterisation, sequencer, design failures, crossings (with their configuration and the script that writes the note) |
+| doc/ | design review, OTA characterisation and layout, sequencer, design failures, crossings (with their configuration and the script that writes the note) |
