@@ -1,5 +1,6 @@
 """Trimmed benches of the MILAN core, run by signoff as command benches (python3 -m milan.bench NAME)."""
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,28 +95,77 @@ vcm vcm 0 {corner.vcm}
 """
 
 
+# A transient that crosses the sequencer's events can also crawl: at a clock edge with nothing
+# analog moving, its step doubles to about 125 ps and is cut back, thousands of times, and it
+# neither fails nor finishes (Design failures, "Whole-circuit transients crawled at clock edges").
+# Every transient that starts in power-down therefore runs in chunks of CRAWL_POINTS accepted
+# points, and one whose time advanced less than CRAWL_FLOOR_S over a chunk is stopped as a crawl.
+# The least advance over 1000 points in the finished runs was 81 us (wake at ff, at the start),
+# and 14 ns in a crawl, so the bound sits between them. Each chunk advances at least the floor,
+# so the loop ends after at most stop / CRAWL_FLOOR_S chunks.
+CRAWL_POINTS = 1000
+CRAWL_FLOOR_S = 1e-6
+CRAWLED = "transient crawled"
+TRAN = re.compile(r"^tran +\S+ +(\S+)(?: +\S+){0,2} *$", re.M)
+
+
+def guarded(deck):
+    """The deck with its one tran line run in chunks that must each advance CRAWL_FLOOR_S."""
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise spice.SimulationError(f"the deck has {len(lines)} tran lines, not one to guard")
+    match = TRAN.search(deck)
+    stop = spice.number(match.group(1))
+    loop = f"""stop after {CRAWL_POINTS}
+{match.group(0)}
+let guard_n = length(time)
+let guard_t = time[guard_n - 1]
+let guard_last = 0
+let guard_crawl = 0
+while guard_t < {stop * (1 - 1e-9):.12g}
+  if guard_t - guard_last < {CRAWL_FLOOR_S:g}
+    let guard_crawl = 1
+    break
+  end
+  let guard_last = guard_t
+  let guard_next = guard_n + {CRAWL_POINTS}
+  set guard_after = "$&guard_next"
+  stop after $guard_after
+  resume
+  let guard_n = length(time)
+  let guard_t = time[guard_n - 1]
+end
+if guard_crawl
+  echo "{CRAWLED}: less than {CRAWL_FLOOR_S:g} s in {CRAWL_POINTS} points, at $&guard_t s"
+  quit
+end"""
+    return deck[:match.start()] + loop + deck[match.end():]
+
+
 def run_from_power_down(deck, folder, name, settings=EDGE_OPTIONS):
     """Run a transient that starts in power-down and crosses the enable edge.
 
     Its operating point may come from ngspice's transient fallback, because the caller checks
     the power-down state before the edge. The options line (OPTIONS) is replaced by each of
-    settings in turn until one run gets through the edge.
+    settings in turn until one run gets through the edge without stopping or crawling.
     """
     if OPTIONS not in deck:
         raise spice.SimulationError(f"{name}: the deck has no options line to replace")
+    deck = guarded(deck)
     stops = []
     for options in settings:
         try:
             log = spice.run(deck.replace(OPTIONS, options), folder, name, transient_op=True)
         except spice.SimulationError as error:
-            if "imestep too small" not in str(error):
+            if "imestep too small" not in str(error) and CRAWLED not in str(error):
                 raise
-            stops.append(options.split()[1])
+            stops.append(options.split()[1] + (" (crawl)" if CRAWLED in str(error) else ""))
             continue
         print(f"{name}: {options[len('.options '):]}" + (f" after stops with {', '.join(stops)}"
                                                          if stops else ""))
         return log
-    raise spice.SimulationError(f"{name}: timestep too small with every integration setting")
+    raise spice.SimulationError(f"{name}: timestep too small or a crawl with every integration "
+                                 f"setting ({', '.join(stops)})")
 
 
 def check_asleep(t, idd, name):

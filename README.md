@@ -55,7 +55,7 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 ## Results
 
 Figures of the whole sign-off of 2026-12-24 in a clean clone (`.ci/run`, commit e3c8bc6, which
-ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; still running when these figures were read; ff wake and func and the ac rows had not finished, so they come from `signoff sim` runs of the same design named below). Every
+ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; that run failed, because wake and func at ff crawled until signoff's time-out, so the ff wake and func figures come from the earlier `signoff sim` runs of the same design named below). Every
 OTA is the extracted cell (Magic's netlist with its fingers merged); the bias, the reset
 switches, the level shifters and the ladder's own capacitors and wire loads are schematic.
 Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found by bisection)

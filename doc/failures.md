@@ -243,3 +243,25 @@ crawled at 0.5 us instead, as the sequencer's hold lines rose, so the wake and f
 try gear at 1e-4 first. The wake bench's 10 mV input, applied from the start, still crawled
 there at 0.5 us; it now ramps in from 0.2 to 0.7 ms, in power-down and before en rises. A run that crawls is not caught by a count; it stops at signoff's
 time-out and fails.
+
+## Whole-circuit transients crawled at clock edges
+The clean-clone sign-off of the enable-edge fix failed: wake and function at ff (gear at 1e-4
+first) had not finished after signoff's 30-minute time-out. The wake deck alone, run to 0.261 s,
+crawled from 1.75022 ms on, 20 ns after a falling clock edge, with en high and the core still in
+power-down, where nothing analog moves: over 3000 accepted points the step doubled from a few ps
+to 125 ps and was cut back by about 32, again and again, and time advanced 0.34 ns. Every node's
+value changed by less than 1e-14 V over that stretch. What was run, each to 2.6 ms unless said:
+- the same deck to 2.6 ms, or with gear at 1e-3: passed (133 s, 59 s), so the crawl moves with
+  the stop time, that is with the first step;
+- the sequencer replaced by piecewise-linear sources at its output times, clock source kept: to
+  2.6 ms and to 2 ms of a 0.261 s run, passed (162 s, 133 s);
+- the sequencer kept but its outputs unconnected, the core driven by those sources: slow at the
+  clock edge at 0.75 ms;
+- the sequencer fed by digital sources instead of its input bridges: slow at 0.75 ms;
+- the transient iteration limit (itl4) at 40 and 100: crawled at 1.75022 ms.
+The crawl therefore follows the co-simulated sequencer's events and not any one node of the
+core, and moves with any change of the integration; no change of the circuit was found to remove
+it. Fix: every transient that starts in power-down runs in chunks of 1000 accepted points, and a
+chunk that advanced less than 1 us is stopped as a crawl and the run repeated with the next
+integration setting, like a 'timestep too small'. The finished wake and function runs at three
+corners advanced at least 81 us in any 1000 points, and the crawl 14 ns.
