@@ -19,6 +19,7 @@ FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|[Tt]imestep 
 # state (a dead filter, in one case). Only a run that starts in power-down and proves that state
 # itself may take it.
 TRANSIENT_OP = re.compile(r"Transient op started")
+PAUSE = re.compile(r"condition met: stop +after \d+\s*$")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -48,8 +49,13 @@ def run(deck_text, folder, name, transient_op=False):
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if FAILURE.search(line) or (not transient_op and TRANSIENT_OP.search(line))]
+    lines = re.split(r"[\r\n]+", text)
+    # ngspice reports the pause at a 'stop after' breakpoint of the first chunk as 'doAnalyses:
+    # Too many iterations without convergence', and later ones as 'pause requested'. Such a line
+    # right after the breakpoint's own line is the pause, not a failure.
+    bad = [line for previous, line in zip([""] + lines, lines)
+           if (FAILURE.search(line) and not (PAUSE.search(previous) and line.startswith("doAnalyses")))
+           or (not transient_op and TRANSIENT_OP.search(line))]
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {code}): " + " | ".join(bad[:3]))
     return text

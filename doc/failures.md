@@ -264,4 +264,8 @@ core, and moves with any change of the integration; no change of the circuit was
 it. Fix: every transient that starts in power-down runs in chunks of 1000 accepted points, and a
 chunk that advanced less than 1 us is stopped as a crawl and the run repeated with the next
 integration setting, like a 'timestep too small'. The finished wake and function runs at three
-corners advanced at least 81 us in any 1000 points, and the crawl 14 ns.
+corners advanced at least 81 us in any 1000 points, and the crawl 14 ns. The guarded wake deck
+at ff with gear at 1e-4 was stopped as a crawl at 1.75033 ms, 404 s into the run. ngspice
+reports the first pause at a 'stop after' breakpoint as 'doAnalyses: Too many iterations without
+convergence' (later ones as 'pause requested'), which failed every guarded bench of the first
+clean-clone run; such a line right after the breakpoint's own line is now read as the pause.
