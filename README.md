@@ -55,7 +55,7 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 ## Results
 
 Figures of the whole sign-off of 2026-12-24 in a clean clone (`.ci/run`, commit e3c8bc6, which
-ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; that run failed, because wake and func at ff crawled until signoff's time-out, so the ff wake and func figures come from the earlier `signoff sim` runs of the same design named below). Every
+ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; that run failed, because wake and func at ff crawled until signoff's time-out. The clean-clone `.ci/run` of f4302b7 on 2026-12-24, which stops a crawl by a count and retries it, ended SIGNOFF OPEN with only pending rows open, in 25 minutes; it gave wake at ff ready 121.25 ms, settling 0.068 mV, and func at ff 44.42 dB, each with gear at 1e-3 after a crawl with gear at 1e-4. The other figures of this table were not renewed from that run.). Every
 OTA is the extracted cell (Magic's netlist with its fingers merged); the bias, the reset
 switches, the level shifters and the ladder's own capacitors and wire loads are schematic.
 Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found by bisection)
