@@ -111,11 +111,11 @@ TRAN = re.compile(r"^tran +\S+ +(\S+)(?: +\S+){0,2} *$", re.M)
 
 def guarded(deck):
     """The deck with its one tran line run in chunks that must each advance CRAWL_FLOOR_S."""
-    lines = TRAN.findall(deck)
-    if len(lines) != 1:
-        raise spice.SimulationError(f"the deck has {len(lines)} tran lines, not one to guard")
-    match = TRAN.search(deck)
-    stop = spice.number(match.group(1))
+    matches = list(TRAN.finditer(deck))
+    if len(matches) != 1:
+        raise spice.SimulationError(f"the deck has {len(matches)} tran lines, not one to guard")
+    match = matches[0]
+    stop = netlist.spice_number(match.group(1))
     loop = f"""stop after {CRAWL_POINTS}
 {match.group(0)}
 let guard_n = length(time)

@@ -67,7 +67,8 @@ UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
 
 
-def _value(text):
+def spice_number(text):
+    """A SPICE number with an optional f, p, n, u or m suffix, in plain units."""
     match = NUMBER.match(text)
     if not match:
         raise NetlistError(f"cannot read the value {text!r}")
@@ -113,7 +114,7 @@ def merge_fingers(text):
         group = groups[key]
         group["ng"] += int(params.get("ng", "1"))
         for name in ("w", "as", "ad", "ps", "pd"):
-            group[name] += _value(params.get(name, "0"))
+            group[name] += spice_number(params.get(name, "0"))
     if before == 0:
         raise NetlistError("no MOS device found")
     lines = []

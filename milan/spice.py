@@ -10,11 +10,10 @@ KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Warnings met on the way to a solution (singular matrix during gmin stepping) are not failures;
 # an analysis that gave up is.
-# A transient run in chunks (bench.guarded) pauses at each chunk's end, which ngspice reports as
-# 'doAnalyses: pause requested'; that line alone is not a failure. A chunk that crawled is.
+# A chunk of a guarded transient (bench.guarded) that crawled is a failure too.
 FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|[Tt]imestep too small|"
-                     r"doAnalyses(?!: pause requested)|iteration limit reached|cannot open|"
-                     r"[Nn]o such|unknown subckt|could not find|transient crawled")
+                     r"doAnalyses|iteration limit reached|cannot open|[Nn]o such|unknown subckt|"
+                     r"could not find|transient crawled")
 # A failed operating point silently becomes a transient one, which may stop short of the real
 # state (a dead filter, in one case). Only a run that starts in power-down and proves that state
 # itself may take it.
@@ -50,27 +49,15 @@ def run(deck_text, folder, name, transient_op=False):
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     lines = re.split(r"[\r\n]+", text)
-    # ngspice reports the pause at a 'stop after' breakpoint of the first chunk as 'doAnalyses:
-    # Too many iterations without convergence', and later ones as 'pause requested'. Such a line
-    # right after the breakpoint's own line is the pause, not a failure.
+    # A guarded transient pauses at each chunk's 'stop after' breakpoint. ngspice reports the first
+    # pause as 'doAnalyses: Too many iterations without convergence' and later ones as 'doAnalyses:
+    # pause requested'. Such a line right after the breakpoint's own line is the pause, not a failure.
     bad = [line for previous, line in zip([""] + lines, lines)
            if (FAILURE.search(line) and not (PAUSE.search(previous) and line.startswith("doAnalyses")))
            or (not transient_op and TRANSIENT_OP.search(line))]
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {code}): " + " | ".join(bad[:3]))
     return text
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
-
-
-def number(text):
-    """A SPICE number such as 40m or 0.261, in plain units."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise SimulationError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def figures(log_text):
