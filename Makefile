@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include mk/cosim.mk
 
-.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow clean
 
 all: venv cosim
 
@@ -60,6 +60,16 @@ build/extracted/milan_ota.merged.spice: build/gds/milan_ota.gds milan/netlist.py
 
 ota-signoff: extracted
 	$(SIGNOFF) run signoff/milan_ota.toml
+
+# SEQUENCER
+# Outside signoff the bench works in build/logic and the flow in build/flow, which
+# keeps the routed GDS. The flow starts afresh so that its run time is a whole run.
+logic:
+	bash tests/logic/run.sh
+
+flow:
+	rm -rf build/flow
+	bash flow/run.sh
 
 # CROSSINGS
 # Each block's shortest bench once at every corner of doc/crossings.toml, outside CI. The

@@ -54,5 +54,109 @@ Results of that run:
 With the bits of d_cosim listed in the wrong order the deck reports 9 failures, and with the
 library missing 11.
 
-The self-checking bench against a reference model, the Icarus reset test and the OpenROAD
-flow are not built yet; signoff/pending lists them.
+## Logic bench
+
+The command bench `logic` (tests/logic/run.sh, `make logic`) runs two Icarus testbenches, first
+on the RTL and then on a gate-level netlist that Yosys maps to the kit's typical library. The
+netlist is simulated with the kit's cell models, whose flops start at x. The bench prints the
+sums over both netlists as `failures` and `unknown_outputs`, and exits non-zero when a compile
+or a simulation fails or a testbench prints no figure.
+
+milan_seq_tb compares the outputs with a model that counts the rising clock edges seen since en
+rose. en_a follows the two synchroniser stages, and the count starts on the edge after en_a and
+stops at 120.
+
+| Output | Expected, in edges since en rose |
+|---|---|
+| en_a | high from edge 2 |
+| hold_cm | low from edge 32 (count 30) |
+| hold_dm | low from edge 47 (count 45) |
+| ready | high from edge 122 (count 120) |
+
+With en low every output is at its reset value. The bench checks:
+
+- every output a quarter period after each rising clock edge,
+- every output 1 us after each en edge, so the asynchronous clear is seen without a clock,
+- that no output changes more than 1 us after the last rising clock edge or falling en.
+
+en is dropped at every phase of the wake-up and raised again: after 0 and 1 edges (before
+en_a), 2 (en_a just raised), 15, 31 and 32 (around the hold_cm release), 40, 46 and 47
+(around the hold_dm release), 100, 121 and 122 (around ready) and 300 (past the 7-bit wrap). It
+stays low from less than a period, with no clock edge, up to five periods. A full wake closes
+the run. en never moves within 1 us of a clock edge, because the synchroniser's outcome there
+is a race in simulation.
+
+Each netlist gives 1042 samples and 0 failures.
+
+## Reset test
+
+milan_seq_reset_tb holds two instances of milan_seq alone, without the co-simulation wrapper, so
+every flop starts at x and only en can clear it.
+
+- In the first, en goes from x to 0 at 10 us, before the first clock edge, as it does while
+  vddd ramps up.
+- In the second, en is high from the start with the clock running. The synchroniser fills with
+  ones while the counter stays unknown, and en falls after five edges.
+
+From its own en fall, each instance is sampled 1 us after every en fall and a quarter period
+after every clock edge, through a full wake, a second drop and 60 ms more. Any output at x or z
+in a sample counts once. Each netlist gives 399 samples and 0 unknown outputs. The wrapper's
+initial block is needed only because the compiled model sees no edge at time zero.
+
+## Planted fault
+
+tests/faults/hold_release_swapped.patch decodes each hold line from the other's count, so the
+differential switches open at count 30, before the common-mode switches. signoff's faults
+check plants it in a copy of the project, where the row logic_bench fails with logic.failures =
+228 (114 on each netlist).
+
+## OpenROAD flow
+
+The command bench `flow` (flow/run.sh, `make flow`) runs the kit's stock ORFS flow on milan_seq
+with flow/config.mk and flow/constraint.sdc, then the flow's KLayout DRC (`make drc`), then
+OpenSTA once at each corner. It works in the signoff run folder, or in build/flow under `make
+flow`, and the routed GDS is results/ihp-sg13g2/milan_seq/base/6_final.gds there. The flow runs
+on two cores.
+
+- Both Liberty corners are loaded during repair: slow (1.08 V, 125 C) and fast (1.32 V, -40 C),
+  which bracket the specification's supply and temperature range. HOLD_SLACK_MARGIN is 0.1 ns.
+- The clock is the real 1 kHz (1e6 ns). Input and output delays are 20% of the period, en
+  included, with an sg13g2_buf_1 driving each input and 10 fF on each output.
+- The derate is 5%: 0.95 on early and 1.05 on late cell and net delays.
+- The clock tree uses clusters of 8 and a buffer distance of 100 um, because Liberty's fanout
+  limit of 8 binds the tree as well.
+- Tracks on Metal1 to Metal5 have pitches of 0.48 um in x and 0.42 um in y, and global routing
+  uses a layer adjustment of 0.3.
+- The fill cells include no decap cells.
+
+en is asynchronous. Its input delay keeps the clear and release of every flop under recovery
+and removal checks. A release close to a clock edge is covered by the synchroniser, since every
+other flop loads its reset value again until en_a has been high for one edge.
+
+Each corner is timed in its own OpenROAD session, with that corner's Liberty, the routed
+database, the project's SDC with propagated clocks and the flow's OpenRCX parasitics. The run
+fails if check_setup finds anything untimed. The platform has one extraction rules file, so the
+parasitics are the same at both corners. A corner's figure is the worst of its setup and hold
+slack, recovery and removal included.
+
+The violation count adds the detailed router's DRC errors, the antenna nets and pins that
+check_antennas finds after routing, and the violations of the kit's minimal KLayout deck. The
+deck's density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and
+TopMetal1 and 2, and coverage of 800 um windows) are left out of the count, because a 96 um
+block cannot meet them alone and they are met by fill at chip level. The bench prints their
+number on a line of its own.
+
+Results of `make flow` on 2026-12-24, the same as those of `signoff sim signoff/milan.toml flow`:
+
+| Figure | Limit | Result |
+|---|---|---|
+| slack_slow_ns (hold; setup 799998.95) | at least 0 | 0.3016 |
+| slack_fast_ns (hold; setup 799999.83) | at least 0 | 0.1268 |
+| violations | 0 | 0 |
+| fill and density rules left to chip fill | | 15 |
+| cells, fill aside | | 56 (12 flops, 3 clock buffers, 5 port buffers, 1 buffer added at placement, 1 tie cell) |
+| cell area | | 1014.2 um2 |
+| die | | 96.4 by 96.4 um |
+| run time, two cores | | 56 s |
+
+The flow's repair found no hold violation, so no hold buffer was inserted.
