@@ -94,11 +94,13 @@ crossings: venv cosim extracted
 crossing-runs: $(CROSSING_RUNS)
 
 # A run that fails still leaves its log, with the exit status on its last line, for the note.
+# ota_gm reads device parameters by instance name, which only the schematic keeps.
 $(CROSSING_DIR)/%.log:
 	mkdir -p $(@D)
 	corner=$(notdir $(@D)); temp=$${corner##*_}; \
 	{ $(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $(@F)) --corner $$corner --at temp=$${temp%c} \
-		--samples 0 -j 1 --out $(CROSSING_DIR)/$*; echo "exit $$?"; } > $@ 2>&1
+		$(if $(filter ota_gm.log,$(@F)),--schematic) --samples 0 -j 1 --out $(CROSSING_DIR)/$*; \
+		echo "exit $$?"; } > $@ 2>&1
 
 clean: cosim-clean
 	rm -rf build $(VENV)
