@@ -1,4 +1,4 @@
-"""Trimmed benches of the MILAN core, run by signoff as command benches (python3 -m milan.bench NAME)."""
+"""Trimmed benches of the MILAN core that need more than a plain deck, run by signoff as command benches."""
 import os
 import re
 import sys
@@ -31,10 +31,8 @@ EDGE_OPTIONS = [".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
 WHOLE_OPTIONS = [EDGE_OPTIONS[1], EDGE_OPTIONS[0], EDGE_OPTIONS[2]]
 # Power-down current above which a run is taken as not in power-down before the edge.
 ASLEEP_A = 100e-9
-SWEEP = "ac dec 100 1 200"
-# The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
+# The edge reads nothing below 10 Hz, and this grid holds the ac deck's points from there.
 TRIM_SWEEP = "ac dec 100 10 200"
-BAND = "ac lin 21 59 61"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
 # bridge drives it. With a 1 us edge the start-up transients stop on 'timestep too small' while
 # the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").
@@ -222,97 +220,6 @@ def trim(corner):
     return code
 
 
-def ac(corner):
-    """Edge and rejection at the row's temperature with the code chosen at 27 C."""
-    code = trim(corner)
-    folder = corner.folder
-    deck = preamble(corner, "MILAN edge and rejection") + fixture(corner, code) + f""".control
-option temp={corner.temp:g}
-{SWEEP}
-let h = mag(v(outp)-v(outn))
-wrdata row.txt h
-{BAND}
-let h = mag(v(outp)-v(outn))
-wrdata row_band.txt h
-.endc
-.end
-"""
-    spice.run(deck, folder, "ac")
-    freq, mag = spice.table(folder / "row.txt", 1)
-    band_freq, band_mag = spice.table(folder / "row_band.txt", 1)
-    ref = measure.gain_at(freq, mag, 10.0)
-    print(f"f3db_hz = {measure.edge_hz(freq, mag):.5g}")
-    print(f"rej60_db = {measure.db(ref / measure.gain_at(band_freq, band_mag, 60.0)):.5g}")
-    print(f"rej59_61_db = {measure.band_rejection_db(band_freq, band_mag, ref, 59.0, 61.0):.5g}")
-    print(f"gain10_db = {measure.db(ref):.4g}")
-
-
-def noise(corner):
-    code = trim(corner)
-    deck = preamble(corner, "MILAN input-referred noise") + fixture(corner, code)
-    deck += """.control
-noise v(outp,outn) vsig dec 20 0.5 40
-setplot noise2
-let irn = inoise_total
-wrdata irn.txt irn
-.endc
-.end
-"""
-    spice.run(deck, corner.folder, "noise")
-    data = np.loadtxt(corner.folder / "irn.txt", ndmin=2)
-    if data.shape != (1, 2) or not np.isfinite(data[0, 1]) or data[0, 1] <= 0:
-        raise spice.SimulationError("inoise_total missing or not positive")
-    print(f"irn_uvrms = {data[0, 1] * 1e6:.4g}")
-
-
-def hd3(corner):
-    code = trim(corner)
-    stop, start = 0.45, 0.25
-    deck = preamble(corner, "MILAN third harmonic at 10 Hz") + fixture(corner, code, "sin(0 10m 10)")
-    deck += f""".control
-tran 20u {stop} 0 20u
-let vo = v(outp)-v(outn)
-wrdata hd3_20.txt vo
-alter @vsig[sin] = [ 0 15m 10 ]
-tran 20u {stop} 0 20u
-let vo = v(outp)-v(outn)
-wrdata hd3_30.txt vo
-.endc
-.end
-"""
-    spice.run(deck, corner.folder, "hd3")
-    for name, file in (("hd3_dbc", "hd3_20.txt"), ("hd3_30mvpp_dbc", "hd3_30.txt")):
-        t, vo = spice.table(corner.folder / file, 1)
-        print(f"{name} = {measure.hd3_dbc(t, vo, 10.0, start):.4g}")
-
-
-def supply_current(corner, en, hold, name, scale):
-    """Mean current drawn from vdd, vddd and vcm together, from a transient."""
-    code = trim(corner)
-    deck = preamble(corner, f"MILAN supply current, enable {'high' if en else 'low'}")
-    deck += fixture(corner, code, en=en, hold=hold)
-    deck += """.control
-tran 20u 30m 0 50u
-wrdata idd.txt i(vdd) i(vddd) i(vcm)
-.endc
-.end
-"""
-    # In power-down the operating point may come from the transient fallback; the current is read
-    # from 10 ms on, when every clamped node has settled.
-    spice.run(deck, corner.folder, "supply", transient_op=not en)
-    t, *currents = spice.table(corner.folder / "idd.txt", 3)
-    total = sum(abs(measure.mean_current(t, i, 0.01, 0.03)) for i in currents)
-    print(f"{name} = {total * scale:.4g}")
-
-
-def supply(corner):
-    supply_current(corner, True, False, "idd_ua", 1e6)
-
-
-def powerdown(corner):
-    supply_current(corner, False, True, "ipd_na", 1e9)
-
-
 # Grounded capacitance a side outside each OTA, as in the ladder, for the loop-gain bench.
 # The floating capacitors are left out because less capacitance is the harder case.
 NODE_LOADS = {"n1": "198.61u", "l2": "170.44u", "n3": "194.88u", "l4": "143.24u", "n5": "19.95u"}
@@ -468,8 +375,7 @@ def func(corner):
     print(f"rej60_db = {measure.db(a10 / a60):.4g}")
 
 
-BENCHES = {"ac": ac, "noise": noise, "hd3": hd3, "supply": supply, "powerdown": powerdown,
-           "cmfb": cmfb, "startup": startup, "wake": wake, "func": func}
+BENCHES = {"cmfb": cmfb, "startup": startup, "wake": wake, "func": func}
 
 
 def main(argv):
