@@ -2,6 +2,8 @@ SIGNOFF ?= signoff
 # The layout script needs the klayout module, which the EDA interpreter holds.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/milan.toml
+# The kit's stock OpenROAD flow, for the sequencer's gate-level bench and its flow.
+export FLOW_HOME ?= /opt/orfs/flow
 TT := tt_1v20_27c
 
 # PYTHON
