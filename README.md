@@ -110,6 +110,18 @@ and rewrites doc/crossings.md:
 
     make crossings
 
+The sequencer alone: its self-checking testbench and reset test in Icarus, on the RTL and on a
+Yosys mapping to the kit's cells (`make logic`, a second), and the kit's stock OpenROAD flow with
+OpenSTA at its slow and fast corners (`make flow`, about a minute, routed GDS in build/flow).
+The flow's DRC count leaves out the global density and 800 um coverage rules, which a 96 um
+block cannot meet alone and which chip fill meets (doc/sequencer.md).
+
+    make logic flow
+
+The datasheet's curves and tables, from the run folder of a whole sign-off:
+
+    .venv/bin/python doc/figures.py build/signoff/milan 'RUN NAME'
+
 The tests, as CI runs them (unit tests, the sequencer's co-simulation smoke test, and the
 whole sign-off):
 
@@ -119,8 +131,9 @@ Both commands work in a fresh clone. They create the Python environment in .venv
 requirements.txt and build the sequencer's co-simulation library in build/cosim before the
 first simulation, and put .venv/bin first on PATH for the benches, so the system Python needs
 no packages of its own. The project needs `signoff`, the sign-off command installed on the
-design machines, ngspice 45, Verilator (for d_cosim), g++, make, python3 with its venv module,
-and the IHP SG13G2 kit under `PDK_ROOT`. On the design machines ngspice, signoff and Verilator
+design machines, ngspice 45, Verilator (for d_cosim), Icarus Verilog, Yosys, OpenROAD with the
+stock OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), KLayout, g++, make,
+python3 with its venv module, and the IHP SG13G2 kit under `PDK_ROOT`. On the design machines ngspice, signoff and Verilator
 are in /usr/local/bin and the rest in /usr/bin, so a PATH of /usr/local/bin:/usr/bin:/bin is
 enough:
 
@@ -136,8 +149,10 @@ with its figure and reason, in signoff/pending.
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
 | layout/ | the OTA cell's klayout.db script, its snapshot script and Magic's extraction configuration |
-| milan/ | the benches' measurements, trim search and extracted-netlist merge (Python) |
-| benches/ | the OTA characterisation decks |
+| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), and the OTA characterisation |
+| milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements and extracted-netlist merge (Python) |
+| model/ | the filter model and its bench (Python) |
+| flow/ | the sequencer's OpenROAD flow script, its constraints and its report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests and the co-simulation smoke deck |
-| doc/ | design review, OTA characterisation and layout, sequencer, design failures, crossings (with their configuration and the script that writes the note) |
+| tests/ | unit tests, the co-simulation smoke deck, the sequencer's testbenches (tests/logic) and the planted faults |
+| doc/ | datasheet (with the script that plots its curves and fills its tables), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note) |

@@ -269,3 +269,20 @@ at ff with gear at 1e-4 was stopped as a crawl at 1.75033 ms, 404 s into the run
 reports the first pause at a 'stop after' breakpoint as 'doAnalyses: Too many iterations without
 convergence' (later ones as 'pause requested'), which failed every guarded bench of the first
 clean-clone run; such a line right after the breakpoint's own line is now read as the pause.
+
+## Holds high from the operating point, tried against the crawl
+The crossings run of the second cell crawled in wake at `ff_1v32_0c` and `tt_rwcs_cbcs_27c` with
+every integration setting, each at 0.5 us, as the sequencer's hold lines rose from the 0 V that
+d_cosim puts out in the operating point. We tried inverting both holds inside the co-simulation
+wrapper and back with XSPICE inverters in its subcircuit, so that they were high from the
+operating point on and no event moved them at the start. The cosim smoke test passed unchanged
+(holds at 1.2 V from time zero). Wake with it, run by `signoff sim`:
+- `tt_rwcs_cbcs_27c`: passed with the first setting (ready 121.25 ms, settling 0.094 mV);
+- ss and ff: passed with the first setting (settling 0.116 and 0.069 mV);
+- tt: crawled at 6.4 us with gear at 1e-4, with no event near it, and was stopped after 11
+  minutes; with gear at 1e-3 it had reached 28 us after 4 more minutes, when we stopped it;
+- `ff_1v32_0c`: crawled at 1.0002 ms, just after en rose, with gear at 1e-4 and again with gear
+  at 1e-3, and was stopped on the third setting.
+The change moved the crawls rather than removing them, and the typical corner, which passed in
+about 5 minutes before, no longer did, so it was taken out. The wrapper stays as it was, and the crawls of the crossings run are listed in the
+crossings note as simulator stops.
