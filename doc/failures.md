@@ -272,7 +272,7 @@ clean-clone run; such a line right after the breakpoint's own line is now read a
 
 ## Holds high from the operating point, tried against the crawl
 The crossings run of the second cell crawled in wake at `ff_1v32_0c` and `tt_rwcs_cbcs_27c` with
-every integration setting, each at 0.5 us, as the sequencer's hold lines rose from the 0 V that
+every integration setting, each within the first microsecond, as the sequencer's hold lines rose from the 0 V that
 d_cosim puts out in the operating point. We tried inverting both holds inside the co-simulation
 wrapper and back with XSPICE inverters in its subcircuit, so that they were high from the
 operating point on and no event moved them at the start. The cosim smoke test passed unchanged
