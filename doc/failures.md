@@ -272,8 +272,8 @@ clean-clone run; such a line right after the breakpoint's own line is now read a
 
 ## Holds high from the operating point, tried against the crawl
 The crossings run of the second cell crawled in wake at `ff_1v32_0c` and `tt_rwcs_cbcs_27c` with
-every integration setting, each within the first microsecond, as the sequencer's hold lines rose from the 0 V that
-d_cosim puts out in the operating point. We tried inverting both holds inside the co-simulation
+every integration setting, each within the first microsecond, as the sequencer's hold lines
+rose from the 0 V that d_cosim puts out in the operating point. We tried inverting both holds inside the co-simulation
 wrapper and back with XSPICE inverters in its subcircuit, so that they were high from the
 operating point on and no event moved them at the start. The cosim smoke test passed unchanged
 (holds at 1.2 V from time zero). Wake with it, run by `signoff sim`:
@@ -286,3 +286,20 @@ operating point on and no event moved them at the start. The cosim smoke test pa
 The change moved the crawls rather than removing them, and the typical corner, which passed in
 about 5 minutes before, no longer did, so it was taken out. The wrapper stays as it was, and the crawls of the crossings run are listed in the
 crossings note as simulator stops.
+
+## Wire loads on the shifted lines and a longer d_cosim delay, tried against the crawl
+The level shifters' outputs (pd, both holds, en and trim inside the core) carry no estimated
+wire load, and a shifter that flips into a bare node is the stiffest event in the circuit. We
+ran the crawled wake deck of `ff_1v32_0c` to 3 ms with 150 fF on pd and both holds and 20 fF on
+en and trim, and with the d_cosim delay at 200 and 500 ns:
+- no change, gear at 1e-4: crawled at 0.3 us, as the holds rose;
+- output bridges ramping in 1 us instead of 200 ns: crawled at 0.3 us;
+- a first step of 1 us or a largest step of 10 us: still at 0.2 to 0.3 us after 2 minutes;
+- wire loads, gear at 1e-4: crawled at 0.3 us, and at 0.48 us with the 500 ns delay;
+- wire loads, gear at 1e-3: ran past the start and crawled at 1.0002 ms, just after en rose;
+- wire loads, 500 ns delay, gear at 1e-3: ran through to 3 ms in under 3 minutes.
+The last two were then put into the project and wake was run at the three corners and at two
+crossings. At tt it crawled at 0.76 us with gear at 1e-4, where it had run through before, and
+`tt_rwcs_cbcs_27c` crawled with gear at 1e-4 and again at 0.5 us with gear at 1e-3, so both
+changes were taken out again. Which event crawls moves with every change of the circuit, the
+bench or the integration, and no change was found that removes it at every corner and crossing.
