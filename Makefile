@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include mk/cosim.mk
 
-.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs model-records clean
 
 all: venv cosim
 
@@ -89,6 +89,29 @@ $(CROSSING_DIR)/%.log:
 	corner=$(notdir $(@D)); temp=$${corner##*_}; \
 	{ $(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $(@F)) --corner $$corner --at temp=$${temp%c} \
 		--samples 0 -j 1 --out $(CROSSING_DIR)/$*; echo "exit $$?"; } > $@ 2>&1
+
+# MODEL RECORDS
+# The model's trim across temperature, noise spectrum and 1000 Gm mismatch draws at each corner,
+# outside CI. Each corner first runs 30 mismatch samples of ota_gm, whose Gm spread the draws use.
+# ota_gm reads devices by their schematic names, so those samples are of the schematic cell.
+# Two simulations at a time, whatever -j make was given.
+MODEL_DIR := build/model
+MODEL_CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
+
+model-records: venv extracted
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	date '+%F %T' > $(MODEL_DIR)/started
+	$(MAKE) -j2 $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/ota_gm_$(corner).log)
+	$(MAKE) -j2 $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/records_$(corner).log)
+	date '+%F %T' > $(MODEL_DIR)/finished
+	tail -n 40 $(MODEL_DIR)/records_*/spec/model_records/*/command.log
+
+$(MODEL_DIR)/ota_gm_%.log:
+	$(SIGNOFF) sim $(CONFIG) ota_gm --corner $* --samples 30 --schematic -j 1 --out $(MODEL_DIR)/ota_gm_$* > $@ 2>&1
+
+$(MODEL_DIR)/records_%.log: $(MODEL_DIR)/ota_gm_%.log
+	$(SIGNOFF) sim $(CONFIG) model_records --corner $* --samples 0 -j 1 --out $(MODEL_DIR)/records_$* > $@ 2>&1
 
 clean: cosim-clean
 	rm -rf build $(VENV)

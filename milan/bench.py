@@ -35,6 +35,7 @@ SWEEP = "ac dec 100 1 200"
 # The edge reads nothing below 10 Hz, and this grid holds the same points as SWEEP from there.
 TRIM_SWEEP = "ac dec 100 10 200"
 BAND = "ac lin 21 59 61"
+NOISE_SWEEP = "dec 20 0.5 40"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
 # bridge drives it. With a 1 us edge the start-up transients stop on 'timestep too small' while
 # the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").
@@ -250,8 +251,8 @@ wrdata row_band.txt h
 def noise(corner):
     code = trim(corner)
     deck = preamble(corner, "MILAN input-referred noise") + fixture(corner, code)
-    deck += """.control
-noise v(outp,outn) vsig dec 20 0.5 40
+    deck += f""".control
+noise v(outp,outn) vsig {NOISE_SWEEP}
 setplot noise2
 let irn = inoise_total
 wrdata irn.txt irn

@@ -63,12 +63,12 @@ def open_cmfb(text, name="milan_ota", net="cmfb", new_name="milan_ota_open"):
     return "\n".join([head] + body + [f".ends {new_name}"]) + "\n", moved
 
 
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnumk]?)$")
 
 
 def spice_number(text):
-    """A SPICE number with an optional f, p, n, u or m suffix, in plain units."""
+    """A SPICE number with an optional f, p, n, u, m or k suffix, in plain units."""
     match = NUMBER.match(text)
     if not match:
         raise NetlistError(f"cannot read the value {text!r}")

@@ -269,3 +269,31 @@ at ff with gear at 1e-4 was stopped as a crawl at 1.75033 ms, 404 s into the run
 reports the first pause at a 'stop after' breakpoint as 'doAnalyses: Too many iterations without
 convergence' (later ones as 'pause requested'), which failed every guarded bench of the first
 clean-clone run; such a line right after the breakpoint's own line is now read as the pause.
+
+## Model Gm 3% high with three OTAs on vbp
+The model bench's first OTA deck held three OTAs on the bias. Its vbp sat 1.2 mV below vbp in the
+core at tt, code 7 (0.8541 V against 0.8552 V), because vbp also carries the gate leakage of every
+tail and subtraction device on it and the core has five OTAs. Gm read 3% high and the model's
+edge was 46.9 Hz where the core gave 44.8 Hz. Two idle OTAs now make up the core's five, and vbp
+agrees within 20 uV.
+
+## OTA input admittance read wrong with the output driven by a current
+The output admittance was measured with an ac current into the outputs of one OTA, in the same
+analysis that drove the pairs of two others. The small-signal output swing was gigavolts, and its
+6 aF of extracted coupling to vbp moved the other OTAs. Pair A's input conductance read -55 pS
+instead of +88 pS, and a cross term between the pairs read about -130 pS instead of +12 pS,
+which put the model's edge 1.8 to 3% above the core's. The output is now driven by a floating 1 V ac source
+between outp and outn, which leaves the common mode to the CMFB loop. With that source the three
+drives give the same figures together as in separate analyses, and the model's edge at tt is
+within 0.1% of the core's.
+
+## Bias operating point only by the transient fallback
+The characterisation deck (bias, level shifters and, then, three OTAs) failed gmin and source stepping at tt,
+70 C, code 4, and ngspice's transient fallback left Gm 2% high (19.29 nS against 18.92 nS). The
+benches refuse such an operating point, so the model bench repeats a deck that needed it with
+abstol 1e-12 and then with reltol 1e-4, and prints the setting that was used.
+
+## Noise plots numbered across analyses
+A deck that ran two .ac analyses before its .noise failed with 'no such plot named noise1',
+because ngspice numbers its plots across all analyses. The model bench's core deck runs the
+noise first.

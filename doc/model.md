@@ -1,0 +1,147 @@
+# Filter model
+
+The model is the differential half-circuit of the ladder, solved in the frequency domain with
+numpy. Its topology and passive elements are read from spice/milan_ladder.spice, and every other
+number comes from block simulations of milan_ota and milan_bias at the corner. It predicts the
+response, the trim code, the input-referred noise and, in the records below, what the bench rows
+cannot afford to sweep. The bench `model` (python3 -m model.bench) builds it at each corner and
+compares it with the core's .ac and .noise, and the specification holds the two within 3 dB on
+60 Hz rejection (row model_agreement).
+
+## Equations
+
+The unknowns are the p-side voltages above vcm of the six nodes (in, n1, l2, n3, l4, out), which
+are half the differential voltages. At each frequency the model solves
+
+    Y(s) x = J,    s = j 2 pi f,    H(f) = 2 x_out / v_sig
+
+where J holds the source, v_sig/2 through the fixture's 10 kohm, at node in. Every element and OTA
+is stamped on both sides and the two KCL rows of each node are averaged. For a symmetric ladder
+this gives exactly the differential-mode equations, and the netlist reader refuses a ladder
+whose elements have no mirror image.
+
+Each OTA k reads node a on pair A and node b on pair B, with the senses sa and sb in which its
+inputs are wired (pair B is crossed, so sb = -1), and drives node o with sense so. It adds to Y:
+
+    Y[o, a] -= so sa gmA exp(-s tauA)        Y[o, o] += gout + s Cout
+    Y[o, b] -= so sb gmB exp(-s tauB)
+    Y[a, a] += ginA + s CinA                 Y[a, b] += sa sb (gAB + s CAB)
+    Y[b, b] += ginB + s CinB                 Y[b, a] += sa sb (gBA + s CBA)
+
+OTA5 reads its own node on pair B, which gives the ladder's termination. The ladder's cap_cmim
+(grounded and floating) and cparasitic wire loads are stamped as capacitors, and the fixture adds
+1/(10 kohm) at in and 2 pF at out.
+
+Each OTA's noise is a current gmA v_n between its outputs, where v_n is its differential input
+noise referred to pair A, with S_n(f) = Sw (1 + fc/f). The input-referred density is
+
+    S_in(f) = sum over k of |Z_out,k(f)|^2 gmA^2 S_n(f) / |H(f)|^2  +  4kT (2 x 10 kohm)
+
+with Z the column of Y^-1 that OTA k's current drives. Each term is integrated over the .noise
+points of the noise bench (dec 20 from 0.5 to 40 Hz) as a power law between points, the way
+ngspice integrates inoise_total.
+
+The figures are read as milan/bench.py reads them, with milan/measure.py on the same sweeps. The
+edge is the first point 3 dB below the gain at 10 Hz on dec 100 from 1 to 200 Hz, the rejection
+is the gain at 10 Hz over the gain at 60 Hz on lin 21 from 59 to 61 Hz, and the least rejection
+over that band is taken on the same points. The trim code is found by the benches' bisection
+(measure.search_code) on the model's 27 C edge on dec 100 from 10 to 200 Hz. The sweeps are
+spaced as ngspice 45 spaces them.
+
+## Parameters
+
+The bench writes every fitted parameter to model_parameters.json in its run folder and builds the
+model from that file through its loader, which refuses a missing, unreadable or incomplete file.
+The file holds one set of OTA parameters per temperature and trim code, the value of every
+element geometry of the ladder, and the fitted noise at the chosen code.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| gmA, gmB | half-circuit Gm of each pair (signed) | pair driven differentially, outputs into a differential short, 2 i(short) at 10 Hz |
+| tauA, tauB | excess phase of Gm as a delay | phase of the same current at 45 Hz |
+| gout, Cout | output admittance a side, the cell's own plates included | 1 V ac between the outputs, inputs at vcm, i(outp)/v(outp) at 45 Hz |
+| ginA, CinA, ginB, CinB | input admittance a side | current into inap (inbp) over its voltage at 45 Hz |
+| gAB, CAB, gBA, CBA | coupling between the pairs' inputs | current into the undriven pair's inputs at 45 Hz |
+| element values | every cap_cmim and cparasitic geometry of the ladder | each alone on an ac source at 45 Hz, with the corner's capacitor models |
+| Sw, fc | OTA input noise, white level and flicker corner | .noise of the short's current from 0.5 to 40 Hz, referred to pair A by gmA, least squares in relative error |
+| ladder | nodes, OTA wiring, element geometries | spice/milan_ladder.spice |
+| fixture | 10 kohm a side, 2 pF a side | milan/bench.py, the ac bench's own fixture text |
+
+Every OTA deck holds milan_bias with its level shifters at the code, exactly as in the core, and
+five milan_ota cells on vbp. Three are measured (pair A, pair B, output) and two are idle,
+because vbp carries the gate leakage of every OTA on it and moves by about 1 mV with the count.
+The 27 C decks are run only for the codes that the bisection visits, and the decks at the
+corner's temperature only for the chosen code. A deck whose operating point needs ngspice's
+transient fallback is repeated with tighter absolute or relative tolerance, and the bench prints
+the setting it used. The bench prints each parameter group's source, the values at the chosen
+code and each node's capacitance.
+
+A few effects are left out, and were measured small at tt in development decks:
+
+- The reset switches (milan_reset), whose off-state channel and junction leakage the model does
+  not carry.
+- The transfer from an OTA's output back into its inputs, 0.4 to 0.6 fF.
+- The frequency dependence of the input admittance below about 5 Hz. When both pairs are driven
+  in the same sense, their input admittance has a pole near 0.3 Hz. Above 5 Hz it is flat within
+  1%, and it only enters the noise transfer below 5 Hz.
+- The correlation of the bias noise among the five OTAs, which share vbp. The model adds the
+  OTAs' noise in power. See the planted fault below for a case where this matters.
+- The common mode and the CMFB loops.
+
+## Model against transistors
+
+`signoff sim signoff/milan.toml model --corner CORNER --samples 0 -j 1`, run of 2026-12-24 on the
+extracted OTA cell. Both columns of a corner are at the code that the model chose, apart from the
+transistors' own trim code, which comes from the benches' bisection on the core.
+
+| Figure | tt model | tt transistors | ss model | ss transistors | ff model | ff transistors |
+|---|---|---|---|---|---|---|
+| trim code at 27 C | 7 | 7 | 11 | 12 | 3 | 3 |
+| edge (Hz) | 44.77 | 44.78 | 44.27 | 44.26 | 44.71 | 44.74 |
+| rejection at 60 Hz (dB) | 43.552 | 43.551 | 43.909 | 43.919 | 44.293 | 44.301 |
+| least rejection 59 to 61 Hz (dB) | 43.55 | 43.55 | 43.51 | 43.51 | 43.38 | 43.41 |
+| noise 0.5 to 40 Hz (uVrms) | 28.82 | 28.91 | 27.14 | 27.22 | 33.47 | 33.72 |
+| rej60_err_db | 0.0010 | | 0.0099 | | 0.0080 | |
+| run time (s) | 67 | | 122 | | 67 | |
+
+At ss the two codes differ although the edges agree within 0.1%. At 27 C the model put code 11 at
+44.28 Hz and code 12 at 45.75 Hz, the transistors 44.24 Hz and 45.71 Hz, so both codes lie within
+0.05 Hz of the same distance from 45 Hz and the model's 0.04 Hz tips the choice. The model's
+noise is 0.3 to 0.8% below the transistors'.
+
+## Records
+
+RECORDS_PLACEHOLDER
+
+## Planted fault
+
+tests/faults/vbp_diode_one_short.patch takes one device out of the vbp diode stack in milan_bias.
+The OTAs' vbp current sources are still stacks of four, so they carry about three quarters of
+the intended current (Gm at code 7 and tt fell from 20.39 nS to 15.57 nS). The trim makes up the
+loss at tt and ff, but at ss even code 15 leaves the edge below 40 Hz, and the row edge fails
+there. The configuration's [[fault]] names spec:edge.
+
+Model figures before and after, from `signoff sim signoff/milan.toml model` on the project and on
+a copy with the patch applied, 2026-12-24:
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| model trim code | 7 | 15 | 11 | 15 |
+| model edge (Hz) | 44.77 | 44.18 | 44.27 | 37.91 |
+| transistor edge (Hz) | 44.78 | 44.24 | 44.26 | 37.89 |
+| model rejection at 60 Hz (dB) | 43.55 | 43.75 | 43.91 | 42.37 |
+| model noise (uVrms) | 28.82 | 29.07 | 27.14 | 35.75 |
+| transistor noise (uVrms) | 28.91 | 29.16 | 27.22 | 42.34 |
+
+The ac bench on the patched copy at ss, 27 C gave trim code 15 and an edge of 37.88 Hz, and
+printed the row edge as missed. The same fault also takes the noise at ss to 42.3 uVrms, above
+the row's 40 uVrms, and there the model reads 35.8 uVrms. The likely cause is the bias noise
+that the five OTAs share, which the model adds in power. It is listed as open below.
+
+## Open
+
+- The model's noise misses 16% of the transistors' under the planted fault at ss, although it
+  agrees within 1% on the design at every corner. Its likely cause, correlated bias noise, is
+  not yet measured.
+- The Gm spread of the mismatch record comes from the schematic cell, because ota_gm probes
+  devices by their schematic names.
