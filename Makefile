@@ -107,8 +107,10 @@ model-records: venv extracted
 	date '+%F %T' > $(MODEL_DIR)/finished
 	tail -n 40 $(MODEL_DIR)/records_*/spec/model_records/*/command.log
 
+# A sample that fails leaves its log, and the records name it and leave it out.
 $(MODEL_DIR)/ota_gm_%.log:
-	$(SIGNOFF) sim $(CONFIG) ota_gm --corner $* --samples 30 --schematic -j 1 --out $(MODEL_DIR)/ota_gm_$* > $@ 2>&1
+	$(SIGNOFF) sim $(CONFIG) ota_gm --corner $* --samples 30 --schematic -j 1 --out $(MODEL_DIR)/ota_gm_$* > $@ 2>&1 \
+		|| echo "exit $$?" >> $@
 
 $(MODEL_DIR)/records_%.log: $(MODEL_DIR)/ota_gm_%.log
 	$(SIGNOFF) sim $(CONFIG) model_records --corner $* --samples 0 -j 1 --out $(MODEL_DIR)/records_$* > $@ 2>&1

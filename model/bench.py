@@ -25,10 +25,13 @@ GM_HZ = 10.0
 PORT_HZ = 45.0
 # An operating point that needs ngspice's transient fallback is refused (milan.spice), and with
 # the benches' options the bias alone reached one only that way at some codes (tt, 70 C, code 4,
-# where the fallback left Gm 2% high). Such a deck is run again with each of these in turn.
+# where the fallback left Gm 2% high). Such a deck is run again with each of these in turn. The
+# last two were needed at ss, 27 C, code 1, and agreed there on Gm within 0.03%.
 RETRY_OPTIONS = [core.OPTIONS,
                  ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-7",
-                 ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"]
+                 ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
+                 ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6",
+                 ".options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-7"]
 
 SOURCES = {
     "gm_a, gm_b": "milan_ota pair A (pair B) driven differentially, outputs into a differential short, "
@@ -308,7 +311,8 @@ def print_sources(model, code, temperature):
         print(f"source {group}: {text}")
     item = parameters.at(temperature)
     ota = item.otas[code]
-    print(f"parameters at code {code}, {temperature:g} C: gm_a {ota.gm_a * 1e9:.4g} nS, "
+    print(f"parameters at code {code}, {temperature:g} C (ota/ota_{temperature:g}c_code{code}.sp): "
+          f"gm_a {ota.gm_a * 1e9:.4g} nS, "
           f"gm_b {ota.gm_b * 1e9:.4g} nS, delay_a {ota.delay_a * 1e6:.3g} us, "
           f"g_out {ota.g_out * 1e12:.3g} pS, c_out {ota.c_out * 1e12:.4g} pF, "
           f"g_in_a {ota.g_in_a * 1e12:.3g} pS, c_in_a {ota.c_in_a * 1e12:.3g} pF, "

@@ -69,6 +69,23 @@ def power_law_integral(freq, density):
     return float(np.sum(pieces))
 
 
+def input_referred_integral(freq, output, gain):
+    """ngspice's integral of one source's input-referred noise.
+
+    ngspice integrates each source's output density as a power law between points and refers each
+    interval to the input by the power gain at its upper point, not by the gain along it. Where
+    the gain falls steeply at the top of the band this reads well above the exact integral (42.3
+    against 37.0 uVrms under the planted vbp diode fault at ss), so the model follows it to be
+    compared with the noise bench.
+    """
+    freq, output, gain = (np.asarray(x, float) for x in (freq, output, gain))
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or np.any(output <= 0) or np.any(gain <= 0):
+        raise ValueError("need a rising sweep, a positive density and a positive gain")
+    pieces = [power_law_integral(freq[k - 1:k + 1], output[k - 1:k + 1]) / gain[k]
+              for k in range(1, freq.size)]
+    return float(np.sum(pieces))
+
+
 @dataclass(frozen=True)
 class Figures:
     edge_hz: float
@@ -169,8 +186,8 @@ class Filter:
         freq = ac_points(sweep)
         return measure.edge_hz(freq, np.abs(self.response(freq)))
 
-    def noise_spectra(self, freq, noises, temperature):
-        """Input-referred noise densities (V^2/Hz of the differential source) by source.
+    def output_noise(self, freq, noises, temperature):
+        """Noise densities at v(outp, outn) in V^2/Hz, by source and by white and flicker part.
 
         Each OTA's noise is a current i = gm_a v_n between its two outputs, driving its own node.
         The fixture's two resistors add 4kT 2R in series with the source.
@@ -179,24 +196,29 @@ class Filter:
         if len(noises) != len(self.otas):
             raise ValueError(f"need {len(self.otas)} noise sets, got {len(noises)}")
         matrix = self.admittance(freq)
-        gain = self.response(freq)
-        spectra = {}
+        gain = np.abs(self.response(freq)) ** 2
+        densities = {}
         for instance, ota, noise in zip(self.ladder.otas, self.otas, noises):
             drive = np.zeros(len(self.ladder.nodes), complex)
             drive[self.index[instance.out.node]] = 0.5 * instance.out.sign
-            x = solve(matrix, drive)
-            transfer = 2.0 * x[:, self.index[self.ladder.output]]
-            spectra[instance.name] = (np.abs(transfer) ** 2 * ota.gm_a ** 2 * noise.density(freq)
-                                      / np.abs(gain) ** 2)
+            transfer = np.abs(2.0 * solve(matrix, drive)[:, self.index[self.ladder.output]]) ** 2
+            densities[f"{instance.name} white"] = transfer * ota.gm_a ** 2 * noise.white
+            densities[f"{instance.name} flicker"] = transfer * ota.gm_a ** 2 * noise.white * noise.corner / freq
         kelvin = temperature + 273.15
-        spectra["source resistors"] = np.full(freq.size, 4 * BOLTZMANN * kelvin * 2 * self.fixture.source_ohm)
-        return spectra
+        densities["source resistors"] = gain * 4 * BOLTZMANN * kelvin * 2 * self.fixture.source_ohm
+        return densities, gain
+
+    def noise_spectra(self, freq, noises, temperature):
+        """Input-referred noise densities (V^2/Hz of the differential source) by source."""
+        densities, gain = self.output_noise(freq, noises, temperature)
+        return {name: density / gain for name, density in densities.items()}
 
     def noise_rms(self, spec, noises, temperature):
-        """Input-referred noise over the sweep, each source integrated as ngspice does, in Vrms."""
+        """Input-referred noise over the sweep in Vrms, integrated as ngspice integrates inoise_total."""
         freq = noise_points(spec)
-        spectra = self.noise_spectra(freq, noises, temperature)
-        return float(np.sqrt(sum(power_law_integral(freq, density) for density in spectra.values())))
+        densities, gain = self.output_noise(freq, noises, temperature)
+        return float(np.sqrt(sum(input_referred_integral(freq, density, gain)
+                                 for density in densities.values() if np.all(density > 0))))
 
 
 def trim_code(edge_of_code):

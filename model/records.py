@@ -36,19 +36,31 @@ def worst(values, lowest):
 
 
 def gm_spread(folder, corner):
-    """Relative standard deviation of gm_ns over the mismatch samples of the ota_gm bench."""
+    """Relative standard deviation of gm_ns over the mismatch samples of the ota_gm bench.
+
+    A sample whose run failed is left out, and so is one whose Gm fell below half the median:
+    ota_gm's differential short forces the cell's offset current through output branches that
+    carry 0.75 nA, and in some samples that cuts them off. Returns the spread, the samples used
+    and a note of those left out.
+    """
     logs = sorted(Path(folder).glob(f"spec/ota_gm/{corner}_sample_*/run.log"))
-    values = []
+    values, failed = [], []
     for log in logs:
-        found = spice.figures(log.read_text(errors="replace"))
-        if "gm_ns" not in found:
-            raise SystemExit(f"{log} holds no gm_ns")
+        text = log.read_text(errors="replace")
+        found = spice.figures(text)
+        if any(spice.FAILURE.search(line) for line in text.splitlines()) or "gm_ns" not in found:
+            failed.append(log.parent.name)
+            continue
         values.append(found["gm_ns"])
     if len(values) < 10:
-        raise SystemExit(f"{folder} holds {len(values)} ota_gm mismatch samples at {corner}, fewer than "
-                         f"10; run make model-records")
-    values = np.array(values)
-    return float(np.std(values, ddof=1) / np.mean(values)), len(values)
+        raise SystemExit(f"{folder} holds {len(values)} usable ota_gm mismatch samples at {corner}, "
+                         f"fewer than 10; run make model-records")
+    median = float(np.median(values))
+    cut_off = [value for value in values if value < 0.5 * median]
+    used = np.array([value for value in values if value >= 0.5 * median])
+    note = (f"{len(logs)} samples, {len(failed)} failed ({', '.join(failed) or 'none'}), "
+            f"{len(cut_off)} below half the median Gm ({', '.join(f'{v:.3g}' for v in cut_off) or 'none'} nS)")
+    return float(np.std(used, ddof=1) / np.mean(used)), len(used), note
 
 
 def trim_with(model, factors):
@@ -65,7 +77,8 @@ def main(argv):
     ladder = topology.read_ladder_file(bench.LADDER)
     fixture_text = core.driven_core(corner, 0)
     path = corner.folder / bench.PARAMETER_FILE
-    sigma, samples = gm_spread(GM_SAMPLES.as_posix().format(corner=name), name)
+    sigma, samples, note = gm_spread(GM_SAMPLES.as_posix().format(corner=name), name)
+    print(f"ota_gm mismatch samples: {note}")
     bank = bench.Characteriser(corner, ladder.element_keys(), path)
 
     # CHARACTERISATION
@@ -92,15 +105,20 @@ def main(argv):
 
     # NOISE SPECTRUM
     item = model.parameters.at(corner.temp)
-    spectra = model.filter(corner.temp, held).noise_spectra(
+    parts = model.filter(corner.temp, held).noise_spectra(
         np.array(SPECTRUM_HZ), [item.noise] * len(ladder.otas), corner.temp)
+    spectra = {}
+    for part, density in parts.items():
+        source = part.removesuffix(" white").removesuffix(" flicker")
+        spectra[source] = spectra.get(source, 0.0) + density
+    flicker = sum(density for part, density in parts.items() if part.endswith(" flicker"))
     total = sum(spectra.values())
-    print(f"\ninput-referred noise at {corner.temp:g} C, code {held}")
-    print("| Frequency (Hz) | Density (nV/rtHz) | " + " | ".join(spectra) + " |")
-    print("|---|---|" + "---|" * len(spectra))
+    print(f"\ninput-referred noise at {corner.temp:g} C, code {held}, with each source's share")
+    print("| Frequency (Hz) | Density (nV/rtHz) | " + " | ".join(spectra) + " | flicker, all OTAs |")
+    print("|---|---|" + "---|" * (len(spectra) + 1))
     for k, freq in enumerate(SPECTRUM_HZ):
         shares = " | ".join(f"{100 * density[k] / total[k]:.1f}%" for density in spectra.values())
-        print(f"| {freq:g} | {np.sqrt(total[k]) * 1e9:.4g} | {shares} |")
+        print(f"| {freq:g} | {np.sqrt(total[k]) * 1e9:.4g} | {shares} | {100 * flicker[k] / total[k]:.1f}% |")
 
     # GM MISMATCH
     rng = np.random.default_rng(SEED)
@@ -115,16 +133,19 @@ def main(argv):
         bands.append(figures.rej59_61_db)
     least, least_value = worst(rejections, lowest=True)
     print(f"\n{DRAWS} draws of every pair's Gm, relative sigma {sigma * 100:.3g}% from {samples} "
-          f"ota_gm mismatch samples, seed {SEED}, each draw trimmed at 27 C, figures at {corner.temp:g} C")
+          f"usable ota_gm mismatch samples, seed {SEED}, each draw trimmed at 27 C, figures at {corner.temp:g} C")
     print("| Figure | Least | Mean | Most |")
     print("|---|---|---|---|")
     for label, values in (("edge (Hz)", edges), ("rejection at 60 Hz (dB)", rejections),
                           ("least rejection 59 to 61 Hz (dB)", bands), ("trim code", codes)):
         print(f"| {label} | {worst(values, True)[1]:.4g} | {np.mean(values):.4g} | "
               f"{worst(values, False)[1]:.4g} |")
-    print(f"draws below {REJECTION_LIMIT_DB:g} dB at 60 Hz: "
-          f"{sum(value < REJECTION_LIMIT_DB for value in rejections)} of {DRAWS} "
+    below = sum(value < REJECTION_LIMIT_DB for value in rejections)
+    print(f"draws below {REJECTION_LIMIT_DB:g} dB at 60 Hz: {below} of {DRAWS} "
           f"(least {least_value:.4g} dB, draw {least})")
+    print(f"records_held_code = {held}")
+    print(f"records_mismatch_rej60_least_db = {least_value:.4g}")
+    print(f"records_mismatch_draws_below_limit = {below}")
     print(f"model records: {time.monotonic() - started:.0f} s")
 
 

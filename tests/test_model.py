@@ -114,19 +114,35 @@ def test_pair_a_sign_reaches_the_response():
 def test_input_ota_noise_refers_to_itself():
     # OTA1's noise current adds to gm_a1 times the input, so it refers back unchanged.
     white = 4e-12
-    noises = [Noise(white, 0.0)] + [Noise(0.0, 0.0)] * 4
+    noises = [Noise(white, 3.0)] + [Noise(0.0, 0.0)] * 4
     freq = np.array([1.0, 10.0, 45.0])
     spectra = ideal_filter().noise_spectra(freq, noises, 27.0)
-    assert spectra["xota1"] == pytest.approx(np.full(3, white), rel=1e-6)
-    assert spectra["xota2"] == pytest.approx(np.zeros(3), abs=1e-30)
+    assert spectra["xota1 white"] == pytest.approx(np.full(3, white), rel=1e-6)
+    assert spectra["xota1 flicker"] == pytest.approx(white * 3.0 / freq, rel=1e-6)
+    assert spectra["xota2 white"] == pytest.approx(np.zeros(3), abs=1e-30)
 
 
 def test_source_resistors_alone():
-    model = ideal_filter()
+    freq = np.array([1.0, 10.0, 39.7])
+    spectra = ideal_filter().noise_spectra(freq, [Noise(0.0, 0.0)] * 5, 27.0)
+    expected = 4 * equations.BOLTZMANN * 300.15 * 2 * 10e3
+    assert spectra["source resistors"] == pytest.approx(np.full(3, expected), rel=1e-9)
+
+
+def test_white_noise_with_flat_gain_integrates_exactly():
     freq = equations.noise_points(core.NOISE_SWEEP)
-    rms = model.noise_rms(core.NOISE_SWEEP, [Noise(1e-40, 0.0)] * 5, 27.0)
-    expected = np.sqrt(4 * equations.BOLTZMANN * 300.15 * 2 * 10e3 * (freq[-1] - freq[0]))
-    assert rms == pytest.approx(expected, rel=1e-3)
+    value = equations.input_referred_integral(freq, np.full(freq.size, 8.0), np.full(freq.size, 4.0))
+    assert value == pytest.approx(2.0 * (freq[-1] - freq[0]), rel=1e-9)
+
+
+def test_input_reference_takes_the_gain_at_the_upper_point():
+    # One interval, output flat at 1: ngspice divides by the gain at 2 Hz, not at 1 Hz.
+    value = equations.input_referred_integral([1.0, 2.0], [1.0, 1.0], [1.0, 0.25])
+    assert value == pytest.approx(4.0, rel=1e-9)
+    value = equations.input_referred_integral([1.0, 2.0], [1.0, 1.0], [0.25, 1.0])
+    assert value == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        equations.input_referred_integral([1.0, 2.0], [1.0, 1.0], [1.0, 0.0])
 
 
 def test_power_law_integral_known_answers():
@@ -264,3 +280,36 @@ def test_worst_needs_finite_values():
         records.worst([], lowest=True)
     with pytest.raises(ValueError):
         records.worst([40.0, float("nan")], lowest=True)
+
+
+# GM SPREAD
+def write_samples(folder, values, failed=()):
+    for k, value in enumerate(values, start=1):
+        run = folder / "spec" / "ota_gm" / f"tt_1v20_27c_sample_{k}"
+        run.mkdir(parents=True)
+        text = f"gm_ns = {value}\n"
+        if k in failed:
+            text += "doAnalyses: TRAN:  Timestep too small; time = 9e-05\n"
+        (run / "run.log").write_text(text)
+
+
+def test_gm_spread_of_known_samples(tmp_path):
+    values = [20.0 + 0.2 * k for k in range(-6, 7)]
+    write_samples(tmp_path, values)
+    sigma, used, _ = records.gm_spread(tmp_path, "tt_1v20_27c")
+    assert used == 13
+    assert sigma == pytest.approx(np.std(values, ddof=1) / np.mean(values), rel=1e-9)
+
+
+def test_gm_spread_leaves_out_failed_and_cut_off_samples(tmp_path):
+    values = [20.0 + 0.2 * k for k in range(-6, 7)] + [0.04, 25.0]
+    write_samples(tmp_path, values, failed={15})
+    sigma, used, note = records.gm_spread(tmp_path, "tt_1v20_27c")
+    assert used == 13
+    assert "1 failed" in note and "1 below half" in note
+
+
+def test_gm_spread_needs_samples(tmp_path):
+    write_samples(tmp_path, [20.0, 20.1, 19.9])
+    with pytest.raises(SystemExit):
+        records.gm_spread(tmp_path, "tt_1v20_27c")

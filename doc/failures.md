@@ -291,9 +291,19 @@ within 0.1% of the core's.
 The characterisation deck (bias, level shifters and, then, three OTAs) failed gmin and source stepping at tt,
 70 C, code 4, and ngspice's transient fallback left Gm 2% high (19.29 nS against 18.92 nS). The
 benches refuse such an operating point, so the model bench repeats a deck that needed it with
-abstol 1e-12 and then with reltol 1e-4, and prints the setting that was used.
+abstol 1e-12, then reltol 1e-4, and prints the setting that was used. In the first records run
+at ss, 27 C, code 1 failed all of those, and two more settings were added (abstol 1e-12 with
+vntol 1e-6, and abstol 1e-11), which gave Gm within 0.03% of each other there.
 
 ## Noise plots numbered across analyses
 A deck that ran two .ac analyses before its .noise failed with 'no such plot named noise1',
 because ngspice numbers its plots across all analyses. The model bench's core deck runs the
 noise first.
+
+## Model noise 16% low under the vbp diode fault
+On the planted vbp diode fault at ss the core's noise bench read 42.3 uVrms and the model
+35.8 uVrms, although their input-referred spectra agreed within 0.1% at every point. ngspice
+integrates each source's output noise as a power law between points and refers each interval
+to the input by the gain at its upper point, and with the edge at 37.9 Hz the gain falls
+steeply inside the band. The model integrated the input-referred density itself. It now follows
+ngspice's rule and reads 42.3 uVrms there, and the design's figures moved by about 0.5%.

@@ -37,9 +37,13 @@ noise referred to pair A, with S_n(f) = Sw (1 + fc/f). The input-referred densit
 
     S_in(f) = sum over k of |Z_out,k(f)|^2 gmA^2 S_n(f) / |H(f)|^2  +  4kT (2 x 10 kohm)
 
-with Z the column of Y^-1 that OTA k's current drives. Each term is integrated over the .noise
-points of the noise bench (dec 20 from 0.5 to 40 Hz) as a power law between points, the way
-ngspice integrates inoise_total.
+with Z the column of Y^-1 that OTA k's current drives. The figure is integrated over the .noise
+points of the noise bench (dec 20 from 0.5 to 40 Hz) the way ngspice integrates inoise_total:
+each source's output density (white and flicker part of each OTA, and the resistors) as a power
+law between points, and each interval referred to the input by the power gain at its upper
+point. That rule reads above the exact integral where the gain falls steeply at the top of the
+band, by 0.5% on the design and by 14% under the planted fault below, and the model follows it
+so that it can be compared with the noise bench.
 
 The figures are read as milan/bench.py reads them, with milan/measure.py on the same sweeps. The
 edge is the first point 3 dB below the gain at 10 Hz on dec 100 from 1 to 200 Hz, the rejection
@@ -85,7 +89,7 @@ A few effects are left out, and were measured small at tt in development decks:
   in the same sense, their input admittance has a pole near 0.3 Hz. Above 5 Hz it is flat within
   1%, and it only enters the noise transfer below 5 Hz.
 - The correlation of the bias noise among the five OTAs, which share vbp. The model adds the
-  OTAs' noise in power. See the planted fault below for a case where this matters.
+  OTAs' noise in power, and its noise agrees with the transistors' within 0.3% (next section).
 - The common mode and the CMFB loops.
 
 ## Model against transistors
@@ -135,13 +139,14 @@ a copy with the patch applied, 2026-12-24:
 
 The ac bench on the patched copy at ss, 27 C gave trim code 15 and an edge of 37.88 Hz, and
 printed the row edge as missed. The same fault also takes the noise at ss to 42.3 uVrms, above
-the row's 40 uVrms, and there the model reads 35.8 uVrms. The likely cause is the bias noise
-that the five OTAs share, which the model adds in power. It is listed as open below.
+the row's 40 uVrms. The edge at 37.9 Hz puts the steep top of the passband inside the noise band,
+where ngspice's integration rule reads 14% above a power-law integral of the input-referred
+spectrum itself (37.0 uVrms), and the model
+read 35.8 uVrms until it followed that rule. The "after" noise figures in the table above were
+taken before the change. Recomputed from the same parameter files, the model reads 29.21 uVrms
+at tt and 42.26 uVrms at ss.
 
 ## Open
 
-- The model's noise misses 16% of the transistors' under the planted fault at ss, although it
-  agrees within 1% on the design at every corner. Its likely cause, correlated bias noise, is
-  not yet measured.
 - The Gm spread of the mismatch record comes from the schematic cell, because ota_gm probes
   devices by their schematic names.
