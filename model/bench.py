@@ -119,6 +119,32 @@ wrdata noise.txt short
     return deck + ".endc\n.end\n"
 
 
+class NoOperatingPoint(spice.SimulationError):
+    """No option setting reached an operating point without the transient fallback."""
+
+
+def with_nodeset(deck, nodes):
+    """The deck with a .nodeset of every node voltage in nodes, a few to a line."""
+    items = [f"v({name})={value:.10g}" for name, value in nodes.items()]
+    lines = "".join(".nodeset " + " ".join(items[k:k + 16]) + "\n" for k in range(0, len(items), 16))
+    return deck.replace(".control\n", lines + ".control\n", 1)
+
+
+def operating_point(corner, code, temperature, keys):
+    """Node voltages of one code's deck, to start another from."""
+    deck = ota_deck(corner, code, temperature, keys, False).split(".control\n")[0]
+    deck += f".control\nset wr_vecnames\noption temp={temperature:g}\nop\nwrdata nodes.txt all\n.endc\n.end\n"
+    folder = corner.folder / "ota"
+    run_retried(deck, folder, f"op_{temperature:g}c_code{code}")
+    lines = (folder / "nodes.txt").read_text().splitlines()
+    if len(lines) < 2:
+        raise spice.SimulationError(f"{folder / 'nodes.txt'} holds no operating point")
+    names, values = lines[0].split()[1::2], lines[1].split()[1::2]
+    if len(names) != len(values) or not names:
+        raise spice.SimulationError(f"{folder / 'nodes.txt'} is not a table of node voltages")
+    return {name: float(value) for name, value in zip(names, values) if "#" not in name}
+
+
 def run_retried(deck, folder, name):
     failed = []
     for options in RETRY_OPTIONS:
@@ -130,8 +156,8 @@ def run_retried(deck, folder, name):
             failed.append(options)
             continue
         return options
-    raise spice.SimulationError(f"{name}: no operating point without the transient fallback "
-                                f"with any of {len(failed)} option settings")
+    raise NoOperatingPoint(f"{name}: no operating point without the transient fallback "
+                           f"with any of {len(failed)} option settings")
 
 
 def at_hz(freq, values, target):
@@ -153,11 +179,13 @@ def conductance_and_capacitance(freq, admittance):
     return value.real, value.imag / (2 * np.pi * PORT_HZ)
 
 
-def characterise_code(corner, code, temperature, keys, noise=False):
+def characterise_code(corner, code, temperature, keys, noise=False, nodeset=None):
     """One code's OTA parameters, the elements' values and, with noise, the fitted noise."""
     folder = corner.folder / "ota"
     name = f"ota_{temperature:g}c_code{code}"
     deck = ota_deck(corner, code, temperature, keys, noise)
+    if nodeset is not None:
+        deck = with_nodeset(deck, nodeset)
     options = run_retried(deck, folder, name)
     if options != core.OPTIONS:
         print(f"{name}: operating point with {options[len('.options '):]}")
@@ -208,7 +236,21 @@ class Characteriser:
         item = self.sets.get(temperature)
         if item is not None and code in item.otas and (not noise or item.noise_code == code):
             return
-        ota, elements, fitted = characterise_code(self.corner, code, temperature, self.keys, noise)
+        try:
+            ota, elements, fitted = characterise_code(self.corner, code, temperature, self.keys, noise)
+        except NoOperatingPoint:
+            # The bias found no operating point at ff, 0 C, code 1 with any option setting. It
+            # does when started from the node voltages of the nearest code that converged.
+            done = [(abs(t - temperature), abs(c - code), t, c)
+                    for t, other in self.sets.items() for c in other.otas]
+            if not done:
+                raise
+            *_, near_temperature, near_code = min(done)
+            print(f"ota_{temperature:g}c_code{code}: started from the operating point of code "
+                  f"{near_code} at {near_temperature:g} C")
+            nodes = operating_point(self.corner, near_code, near_temperature, self.keys)
+            ota, elements, fitted = characterise_code(self.corner, code, temperature, self.keys, noise,
+                                                      nodes)
         otas = dict(item.otas) if item is not None else {}
         otas[code] = ota
         if fitted is None and item is not None:

@@ -58,8 +58,9 @@ def gm_spread(folder, corner):
     median = float(np.median(values))
     cut_off = [value for value in values if value < 0.5 * median]
     used = np.array([value for value in values if value >= 0.5 * median])
-    note = (f"{len(logs)} samples, {len(failed)} failed ({', '.join(failed) or 'none'}), "
-            f"{len(cut_off)} below half the median Gm ({', '.join(f'{v:.3g}' for v in cut_off) or 'none'} nS)")
+    which = f" ({', '.join(failed)})" if failed else ""
+    low = f" ({', '.join(f'{value:.3g}' for value in cut_off)} nS)" if cut_off else ""
+    note = f"{len(logs)} samples, {len(failed)} failed{which}, {len(cut_off)} below half the median Gm{low}"
     return float(np.std(used, ddof=1) / np.mean(used)), len(used), note
 
 

@@ -89,7 +89,7 @@ A few effects are left out, and were measured small at tt in development decks:
   in the same sense, their input admittance has a pole near 0.3 Hz. Above 5 Hz it is flat within
   1%, and it only enters the noise transfer below 5 Hz.
 - The correlation of the bias noise among the five OTAs, which share vbp. The model adds the
-  OTAs' noise in power, and its noise agrees with the transistors' within 0.3% (next section).
+  OTAs' noise in power, and its noise agrees with the transistors' within 0.2% (next section).
 - The common mode and the CMFB loops.
 
 ## Model against transistors
@@ -104,18 +104,82 @@ transistors' own trim code, which comes from the benches' bisection on the core.
 | edge (Hz) | 44.77 | 44.78 | 44.27 | 44.26 | 44.71 | 44.74 |
 | rejection at 60 Hz (dB) | 43.552 | 43.551 | 43.909 | 43.919 | 44.293 | 44.301 |
 | least rejection 59 to 61 Hz (dB) | 43.55 | 43.55 | 43.51 | 43.51 | 43.38 | 43.41 |
-| noise 0.5 to 40 Hz (uVrms) | 28.82 | 28.91 | 27.14 | 27.22 | 33.47 | 33.72 |
+| noise 0.5 to 40 Hz (uVrms) | 28.94 | 28.91 | 27.24 | 27.22 | 33.67 | 33.72 |
 | rej60_err_db | 0.0010 | | 0.0099 | | 0.0080 | |
-| run time (s) | 67 | | 122 | | 67 | |
+| run time (s) | 71 | | 123 | | 62 | |
 
 At ss the two codes differ although the edges agree within 0.1%. At 27 C the model put code 11 at
 44.28 Hz and code 12 at 45.75 Hz, the transistors 44.24 Hz and 45.71 Hz, so both codes lie within
 0.05 Hz of the same distance from 45 Hz and the model's 0.04 Hz tips the choice. The model's
-noise is 0.3 to 0.8% below the transistors'.
+noise is within 0.2% of the transistors'.
 
 ## Records
 
-RECORDS_PLACEHOLDER
+`make model-records`, run of 2026-12-24 (started 17:35), all from the model. For each corner it
+first runs 30 mismatch samples of ota_gm (`signoff sim signoff/milan.toml ota_gm --corner CORNER
+--samples 30 --schematic`) and then the bench model_records, which characterises all 16 codes at
+0, 27 and 70 C and the noise at the held code at each temperature. The first run stopped at ff
+on an operating point at 0 C, code 1 (design failures, "Bias operating point only by the
+transient fallback"), and ff was run again with `make build/model/records_ff_1v32_70c.log` after
+the fix. The tables are copied from the bench's log (build/model/records_CORNER).
+
+### Trim across temperature
+
+The code is chosen at 27 C and held. "Code if trimmed here" is the code that the same search
+would choose at that temperature.
+
+| Corner | Temperature (C) | Code if trimmed here | Edge, code held (Hz) | Rejection at 60 Hz (dB) | Least 59 to 61 Hz (dB) | Noise (uVrms) |
+|---|---|---|---|---|---|---|
+| tt, code 7 | 0 | 7 | 44.78 | 43.56 | 43.55 | 27.46 |
+| | 27 | 7 | 44.77 | 43.55 | 43.55 | 28.94 |
+| | 70 | 7 | 45.26 | 43.89 | 43.56 | 31.46 |
+| ss, code 11 | 0 | 11 | 44.27 | 43.91 | 43.51 | 27.24 |
+| | 27 | 11 | 44.28 | 43.89 | 43.51 | 28.64 |
+| | 70 | 11 | 44.77 | 43.57 | 43.52 | 30.78 |
+| ff, code 3 | 0 | 3 | 44.27 | 43.49 | 43.41 | 28.21 |
+| | 27 | 3 | 44.18 | 43.47 | 43.38 | 29.94 |
+| | 70 | 3 | 44.71 | 44.29 | 43.38 | 33.67 |
+
+The code would not change at any of the three temperatures, and the edge moves by at most 1.2%
+from 0 to 70 C.
+
+### Noise spectrum
+
+Input-referred density at tt, 27 C, code 7, with each source's share of it. OTA1, OTA3 and OTA5
+make the noise below 10 Hz, where flicker noise dominates, and OTA2 and OTA4 take over near the
+edge. The other corners have the same shape (ss 3.9 uV/rtHz at 10 Hz, ff 4.9 uV/rtHz).
+
+| Frequency (Hz) | Density (nV/rtHz) | OTA1 | OTA2 | OTA3 | OTA4 | OTA5 | flicker, all OTAs |
+|---|---|---|---|---|---|---|---|
+| 0.5 | 11600 | 33.3% | 0.0% | 33.3% | 0.0% | 33.3% | 91.4% |
+| 1 | 8546 | 33.3% | 0.0% | 33.3% | 0.1% | 33.2% | 84.2% |
+| 2 | 6501 | 33.4% | 0.1% | 33.2% | 0.4% | 32.9% | 72.7% |
+| 5 | 4870 | 33.5% | 0.6% | 32.6% | 2.3% | 31.0% | 51.6% |
+| 10 | 4171 | 33.9% | 2.5% | 30.0% | 9.3% | 24.3% | 34.7% |
+| 20 | 3860 | 32.7% | 12.0% | 17.7% | 33.0% | 4.6% | 21.0% |
+| 39.7 | 5605 | 13.9% | 60.3% | 9.2% | 1.5% | 15.1% | 11.8% |
+
+The source resistors carry less than 0.05% everywhere.
+
+### Gm mismatch
+
+1000 draws of all ten pairs' Gm, each independently normal with the relative spread of the
+ota_gm samples, seed 20261224. Each draw is trimmed at 27 C by the model and measured at the
+corner's temperature. Only Gm varies. The capacitors, the bias (common to all five OTAs, so
+taken up by the trim) and the ports' admittances stay at their nominal values.
+
+| Corner | Gm spread (1 sigma) | Samples used | Edge (Hz), least to most | Rejection at 60 Hz (dB), least / mean | Least 59 to 61 Hz (dB), least | Draws below 30 dB |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0.64% | 26 of 30 | 44.19 to 45.81 | 41.36 / 43.59 | 41.33 | 0 |
+| ss, 0 C | 0.83% | 28 of 30 | 44.26 to 45.74 | 40.72 / 43.81 | 40.65 | 0 |
+| ff, 70 C | 0.69% | 30 of 30 | 44.50 to 46.57 | 41.94 / 45.50 | 38.34 | 0 |
+
+The samples left out are named by the bench. At tt four samples read Gm of 0.04 to 6.3 nS, and
+at ss one read 0.04 nS and one failed in ota_gm's supply-current transient. In those samples
+ota_gm's differential short forces the cell's offset current through output branches that carry
+0.75 nA and cuts them off. In the ladder the offset goes into node voltages instead, so we read
+these as a limit of the ota_gm fixture rather than of the cell, and leave them out of the
+spread. This was not checked further, and it is listed as open below.
 
 ## Planted fault
 
@@ -125,8 +189,8 @@ the intended current (Gm at code 7 and tt fell from 20.39 nS to 15.57 nS). The t
 loss at tt and ff, but at ss even code 15 leaves the edge below 40 Hz, and the row edge fails
 there. The configuration's [[fault]] names spec:edge.
 
-Model figures before and after, from `signoff sim signoff/milan.toml model` on the project and on
-a copy with the patch applied, 2026-12-24:
+Model figures before and after, from `signoff sim signoff/milan.toml model --corner CORNER
+--samples 0 -j 1` on the project and on a copy with the patch applied, 2026-12-24:
 
 | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
@@ -134,19 +198,22 @@ a copy with the patch applied, 2026-12-24:
 | model edge (Hz) | 44.77 | 44.18 | 44.27 | 37.91 |
 | transistor edge (Hz) | 44.78 | 44.24 | 44.26 | 37.89 |
 | model rejection at 60 Hz (dB) | 43.55 | 43.75 | 43.91 | 42.37 |
-| model noise (uVrms) | 28.82 | 29.07 | 27.14 | 35.75 |
+| model noise (uVrms) | 28.94 | 29.21 | 27.24 | 42.26 |
 | transistor noise (uVrms) | 28.91 | 29.16 | 27.22 | 42.34 |
+| rej60_err_db | 0.0010 | 0.027 | 0.0099 | 0.030 |
 
-The ac bench on the patched copy at ss, 27 C gave trim code 15 and an edge of 37.88 Hz, and
-printed the row edge as missed. The same fault also takes the noise at ss to 42.3 uVrms, above
-the row's 40 uVrms. The edge at 37.9 Hz puts the steep top of the passband inside the noise band,
-where ngspice's integration rule reads 14% above a power-law integral of the input-referred
-spectrum itself (37.0 uVrms), and the model
-read 35.8 uVrms until it followed that rule. The "after" noise figures in the table above were
-taken before the change. Recomputed from the same parameter files, the model reads 29.21 uVrms
-at tt and 42.26 uVrms at ss.
+The ac bench on the patched copy (`signoff sim signoff/milan.toml ac --corner ss_1v08_0c
+--samples 0 --at temp=27`) gave trim code 15 and an edge of 37.88 Hz, and printed the row edge
+as missed. The same fault takes the noise at ss to 42.3 uVrms, above the row's 40 uVrms, so the
+row noise would catch it too. There the edge at 37.9 Hz puts the steep top of the passband inside
+the noise band, where ngspice's integration rule reads 14% above a power-law integral of the
+input-referred spectrum itself (37.0 uVrms). The model read 35.8 uVrms until it followed that
+rule (design failures, "Model noise 16% low under the vbp diode fault").
 
 ## Open
 
 - The Gm spread of the mismatch record comes from the schematic cell, because ota_gm probes
   devices by their schematic names.
+- ota_gm cut off the output branch of 4 of 30 mismatch samples at tt and 1 of 30 at ss (Gm
+  mismatch above). Whether a cell with such an offset also misbehaves in the ladder has not been
+  simulated.
