@@ -33,6 +33,10 @@ WHOLE_OPTIONS = [EDGE_OPTIONS[1], EDGE_OPTIONS[0], EDGE_OPTIONS[2]]
 ASLEEP_A = 100e-9
 # The edge reads nothing below 10 Hz, and this grid holds the ac deck's points from there.
 TRIM_SWEEP = "ac dec 100 10 200"
+# Sweeps of the core that the model bench reads the transistors with, as the plain decks do.
+SWEEP = "ac dec 100 1 200"
+BAND = "ac lin 21 59 61"
+NOISE_SWEEP = "dec 20 0.5 40"
 # en rises at 1 ms in 200 ns in every transient that wakes the core, as the sequencer's output
 # bridge drives it. With a 1 us edge the start-up transients stop on 'timestep too small' while
 # the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").

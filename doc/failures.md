@@ -303,3 +303,40 @@ crossings. At tt it crawled at 0.76 us with gear at 1e-4, where it had run throu
 `tt_rwcs_cbcs_27c` crawled with gear at 1e-4 and again at 0.5 us with gear at 1e-3, so both
 changes were taken out again. Which event crawls moves with every change of the circuit, the
 bench or the integration, and no change was found that removes it at every corner and crossing.
+## Model Gm 3% high with three OTAs on vbp
+The model bench's first OTA deck held three OTAs on the bias. Its vbp sat 1.2 mV below vbp in the
+core at tt, code 7 (0.8541 V against 0.8552 V), because vbp also carries the gate leakage of every
+tail and subtraction device on it and the core has five OTAs. Gm read 3% high and the model's
+edge was 46.9 Hz where the core gave 44.8 Hz. Two idle OTAs now make up the core's five, and vbp
+agrees within 20 uV.
+
+## OTA input admittance read wrong with the output driven by a current
+The output admittance was measured with an ac current into the outputs of one OTA, in the same
+analysis that drove the pairs of two others. The small-signal output swing was gigavolts, and its
+6 aF of extracted coupling to vbp moved the other OTAs. Pair A's input conductance read -55 pS
+instead of +88 pS, and a cross term between the pairs read about -130 pS instead of +12 pS,
+which put the model's edge 1.8 to 3% above the core's. The output is now driven by a floating 1 V ac source
+between outp and outn, which leaves the common mode to the CMFB loop. With that source the three
+drives give the same figures together as in separate analyses, and the model's edge at tt is
+within 0.1% of the core's.
+
+## Bias operating point only by the transient fallback
+The characterisation deck (bias, level shifters and, then, three OTAs) failed gmin and source stepping at tt,
+70 C, code 4, and ngspice's transient fallback left Gm 2% high (19.29 nS against 18.92 nS). The
+benches refuse such an operating point, so the model bench repeats a deck that needed it with
+abstol 1e-12, then reltol 1e-4, and prints the setting that was used. In the first records run
+at ss, 27 C, code 1 failed all of those, and two more settings were added (abstol 1e-12 with
+vntol 1e-6, and abstol 1e-11), which gave Gm within 0.03% of each other there.
+
+## Noise plots numbered across analyses
+A deck that ran two .ac analyses before its .noise failed with 'no such plot named noise1',
+because ngspice numbers its plots across all analyses. The model bench's core deck runs the
+noise first.
+
+## Model noise 16% low under the vbp diode fault
+On the planted vbp diode fault at ss the core's noise bench read 42.3 uVrms and the model
+35.8 uVrms, although their input-referred spectra agreed within 0.1% at every point. ngspice
+integrates each source's output noise as a power law between points and refers each interval
+to the input by the gain at its upper point, and with the edge at 37.9 Hz the gain falls
+steeply inside the band. The model integrated the input-referred density itself. It now follows
+ngspice's rule and reads 42.3 uVrms there, and the design's figures moved by about 0.5%.
