@@ -41,8 +41,8 @@ with Z the column of Y^-1 that OTA k's current drives. The figure is integrated 
 points of the noise bench (dec 20 from 0.5 to 40 Hz) the way ngspice integrates inoise_total:
 each source's output density (white and flicker part of each OTA, and the resistors) as a power
 law between points, and each interval referred to the input by the power gain at its upper
-point. That rule reads above the exact integral where the gain falls steeply at the top of the
-band, by 0.5% on the design and by 14% under the planted fault below, and the model follows it
+point. That rule reads above a power-law integral of the input-referred density where the gain
+falls steeply at the top of the band, by 0.5% on the design and by 14% under the planted fault below, and the model follows it
 so that it can be compared with the noise bench.
 
 The figures are read as milan/bench.py reads them, with milan/measure.py on the same sweeps. The
@@ -204,7 +204,9 @@ Model figures before and after, from `signoff sim signoff/milan.toml model --cor
 
 The ac bench on the patched copy (`signoff sim signoff/milan.toml ac --corner ss_1v08_0c
 --samples 0 --at temp=27`) gave trim code 15 and an edge of 37.88 Hz, and printed the row edge
-as missed. The same fault takes the noise at ss to 42.3 uVrms, above the row's 40 uVrms, so the
+as missed. signoff's own fault check (`signoff run signoff/milan.toml --only faults -j 2`, same
+day) applied the patch to a copy and ran the row at every corner and temperature: 9 values from
+37.88 to 44.96 Hz, 3 of them outside, all at ss. The same fault takes the noise at ss to 42.3 uVrms, above the row's 40 uVrms, so the
 row noise would catch it too. There the edge at 37.9 Hz puts the steep top of the passband inside
 the noise band, where ngspice's integration rule reads 14% above a power-law integral of the
 input-referred spectrum itself (37.0 uVrms). The model read 35.8 uVrms until it followed that
