@@ -206,7 +206,9 @@ The ac bench on the patched copy (`signoff sim signoff/milan.toml ac --corner ss
 --samples 0 --at temp=27`) gave trim code 15 and an edge of 37.88 Hz, and printed the row edge
 as missed. signoff's own fault check (`signoff run signoff/milan.toml --only faults -j 2`, same
 day) applied the patch to a copy and ran the row at every corner and temperature: 9 values from
-37.88 to 44.96 Hz, 3 of them outside, all at ss. The same fault takes the noise at ss to 42.3 uVrms, above the row's 40 uVrms, so the
+37.88 to 44.96 Hz, 3 of them outside, all at ss. That check also reruns every row on a clean
+copy on one core, which was stopped after 38 minutes, so the check itself ended in an error and
+not a verdict. The same fault takes the noise at ss to 42.3 uVrms, above the row's 40 uVrms, so the
 row noise would catch it too. There the edge at 37.9 Hz puts the steep top of the passband inside
 the noise band, where ngspice's integration rule reads 14% above a power-law integral of the
 input-referred spectrum itself (37.0 uVrms). The model read 35.8 uVrms until it followed that
