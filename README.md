@@ -54,36 +54,31 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-Figures of the whole sign-off of 2026-12-24 in a clean clone (`.ci/run`, commit e3c8bc6, which
-ran `signoff run signoff/milan_ota.toml` and `signoff run signoff/milan.toml`; that run failed, because wake and func at ff crawled until signoff's time-out. The clean-clone `.ci/run` of f4302b7 on 2026-12-24, which stops a crawl by a count and retries it, ended SIGNOFF OPEN with only pending rows open, in 25 minutes; it gave wake at ff ready 121.25 ms, settling 0.068 mV, and func at ff 44.42 dB, each with gear at 1e-3 after a crawl with gear at 1e-4. The other figures of this table were not renewed from that run.). Every
-OTA is the extracted cell (Magic's netlist with its fingers merged); the bias, the reset
-switches, the level shifters and the ladder's own capacitors and wire loads are schematic.
-Each bench trims the core at 27 C (the code whose edge is nearest 45 Hz, found by bisection)
-and then measures at the row's temperature. Corners: tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V
-70 C; the edge and rejection rows also run each corner at 0, 27 and 70 C, and the mismatch row
-30 samples at each corner.
+The clean-clone `.ci/run` of commit 443875a on 2026-12-24 (18:47 to 19:22) ended with SIGNOFF
+PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its
+ladder load) and milan, every row met at every corner. Every OTA in it is the extracted cell
+(Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters and
+the ladder's own capacitors and wire loads are schematic. The sequencer's rows come from its RTL
+and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the model row from
+the Python model against the transistors. Each bench trims the core at 27 C and then measures at
+the row's temperature. The MILAN datasheet gives every row at every corner from this run, with its
+curves.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 28.9 | 26.6 | 33.7 | clean-clone run |
-| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -75.3 | -71.9 | -73.7 | clean-clone run |
-| stretch: HD3, 30 mVpp (dBc) | at most -50 | -66.9 | -69.5 | -70.0 | clean-clone run |
-| active supply current (uA) | at most 1.5 at tt | 0.424 | | | clean-clone run |
-| power-down current (nA) | at most 50 at ff | | | 28.6 | clean-clone run |
-| bias start-up to 2% (ms) | at most 20 | 0.83 | 1.14 | 0.64 | clean-clone run |
-| ready after en (ms) | at most 150 | 121.25 | 121.25 | 121.25 | clean-clone run (ff: `signoff sim ... wake`) |
-| settling error at ready (mV) | at most 0.5 | 0.046 | 0.114 | 0.066 | clean-clone run (ff: `signoff sim ... wake`) |
-| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.9 | 45.0 | 44.4 | clean-clone run (ff: `signoff sim ... func`) |
-| CMFB phase margin, least of five loops (deg) | at least 60 | 88.4 | 88.5 | 89.2 | clean-clone run |
-| edge, 0 to 70 C at ff (Hz) | 40 to 50 | | | 44.1 to 44.7 | `signoff sim ... ac --corner ff_1v32_70c --samples 30` |
-| rejection at 60 Hz, least of 0 to 70 C at ff (dB) | at least 30 | | | 43.5 | same |
-| rejection at 60 Hz, 30 mismatch samples at ff (dB) | at least 30 | | | 42.1 least | same |
-| stretch: least rejection 59 to 61 Hz at ff (dB) | at least 40 | | | 43.4 | same |
-| model agreement, sequencer bench and flow | | | | | not built, pending |
-
-The drawn OTA cell alone (signoff/milan_ota.toml, SIGNOFF PASS in the same run): DRC clean, LVS
-match, 108.1 by 477.7 um, CMFB phase margin with its ladder load at least 88 deg at every
-corner (doc/layout.md).
+| Figure (worst corner) | Limit | Result |
+|---|---|---|
+| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.23 to 46.11 |
+| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.51 |
+| rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.11 |
+| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.76 |
+| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -71.71 |
+| active supply current at tt (uA) | at most 1.5 | 0.423 |
+| power-down current at ff, 70 C (nA) | at most 50 | 28.5 |
+| ready after en (ms) | at most 150 | 121.25 |
+| settling error at ready (mV) | at most 0.5 | 0.114 |
+| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.9 |
+| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0099 |
+| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 |
+| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 |
 
 Known limits:
 
@@ -91,10 +86,12 @@ Known limits:
   27 to 70 C, mostly because the bias current rises faster than UT there (Design failures,
   "Edge drift at ff, 70 C").
 - The filter clips near 50 mVpp of input at the edge and 100 mVpp at 60 Hz (Ports).
-- The crossings in doc/crossings.md are those of the first OTA cell; the run of the present
-  cell is not recorded yet (signoff/pending).
-- Benches that cross the enable edge retry it with up to three integration settings, because
-  ngspice stops or crawls at the enable level shifter's flip at one corner or another.
+- Whole-circuit transients that start in power-down can crawl in ngspice at the co-simulated
+  sequencer's events. The benches stop a crawl by a point count and retry with up to three
+  integration settings. In the crossings run outside the corners (MILAN crossings) wake crawled
+  with every setting at three of nine crossings, and the loaded start-up at one, so those four
+  are not shown.
+- The sequencer flow's DRC count leaves out the density and coverage rules, which chip fill meets.
 
 ## Use
 
@@ -114,7 +111,7 @@ The sequencer alone: its self-checking testbench and reset test in Icarus, on th
 Yosys mapping to the kit's cells (`make logic`, a second), and the kit's stock OpenROAD flow with
 OpenSTA at its slow and fast corners (`make flow`, about a minute, routed GDS in build/flow).
 The flow's DRC count leaves out the global density and 800 um coverage rules, which a 96 um
-block cannot meet alone and which chip fill meets (doc/sequencer.md).
+block cannot meet alone and which chip fill meets (milan_seq, OpenROAD flow).
 
     make logic flow
 
