@@ -18,10 +18,22 @@ repeat 4
     let trim_mid = floor(($trim_low + $trim_high) / 2)
     set trim_code = "$&trim_mid"
     .include trim_edge.inc
+    * Codes read above the target come in falling order and those below in rising order, so
+    * each edge must lie below the last one above and over the last one below.
     if trim_edge >= 45
+      if $trim_edge_high > 0
+        if trim_edge >= $trim_edge_high
+          echo "Error: the trim edges read do not rise with the code"
+        end
+      end
       set trim_high = "$trim_code"
       set trim_edge_high = "$&trim_edge"
     else
+      if $trim_edge_below > 0
+        if trim_edge <= $trim_edge_below
+          echo "Error: the trim edges read do not rise with the code"
+        end
+      end
       let trim_next = $trim_code + 1
       set trim_low = "$&trim_next"
       set trim_edge_below = "$&trim_edge"
