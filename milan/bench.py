@@ -29,6 +29,21 @@ EDGE_OPTIONS = [".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
                 ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
                 ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7"]
 WHOLE_OPTIONS = [EDGE_OPTIONS[1], EDGE_OPTIONS[0], EDGE_OPTIONS[2]]
+# At one process corner each list's first setting crawled in both clean-clone sign-offs of the
+# drawn cell with the model and the plain decks, and the second got through: wake and function
+# at ff, where gear at 1e-4 crawled at 2.25 ms (the first clock edge after en) and was stopped
+# after about 8 minutes, and the loaded start-up at ss, where gear at 1e-3 crawled. There the
+# first two settings swap places, so the run that got through is tried first; the figures are
+# those of the same setting as before (Design failures, "Crawled first tries in every sign-off").
+SWAPPED_AT = {"whole": "ff", "loaded": "ss"}
+
+
+def settings_for(kind, process):
+    """The integration settings that a power-down transient of this kind tries, in order."""
+    order = WHOLE_OPTIONS if kind == "whole" else EDGE_OPTIONS
+    if SWAPPED_AT.get(kind) == process:
+        order = [order[1], order[0]] + order[2:]
+    return order
 # Power-down current above which a run is taken as not in power-down before the edge.
 ASLEEP_A = 100e-9
 # The edge reads nothing below 10 Hz, and this grid holds the ac deck's points from there.
@@ -54,6 +69,7 @@ class Corner:
     netlist: str
     folder: Path
     cm_offset: float = 0.0  # source common mode above vcm
+    process: str = "tt"
 
     @classmethod
     def from_env(cls):
@@ -64,7 +80,8 @@ class Corner:
             return value
         return cls(float(need("SIGNOFF_VDD")), float(need("SIGNOFF_VDDD")), float(need("SIGNOFF_VCM")),
                    float(need("SIGNOFF_TEMP")), need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"),
-                   Path(need("SIGNOFF_DIR")), float(os.environ.get("SIGNOFF_CM_OFFSET", 0)))
+                   Path(need("SIGNOFF_DIR")), float(os.environ.get("SIGNOFF_CM_OFFSET", 0)),
+                   need("SIGNOFF_PROCESS"))
 
 
 def bits(code, vddd):
@@ -280,7 +297,7 @@ wrdata idd.txt idd
 .end
 """
     folder = corner.folder / name
-    run_from_power_down(deck, folder, name)
+    run_from_power_down(deck, folder, name, settings_for(name, corner.process))
     t, idd = spice.table(folder / "idd.txt", 1)
     check_asleep(t, idd, name)
     final = measure.mean_current(t, idd, 0.035, 0.04)
@@ -350,7 +367,7 @@ def wake(corner):
     # left the transient crawling at 0.5 us at tt as the hold lines rose.
     signal = f"vsig sig 0 pwl(0 0 {EN_AT * 0.2} 0 {EN_AT * 0.7} 10m)"
     deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", signal, stop)
-    run_from_power_down(deck, corner.folder, "wake", WHOLE_OPTIONS)
+    run_from_power_down(deck, corner.folder, "wake", settings_for("whole", corner.process))
     t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
     check_asleep(t, idd, "wake")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
@@ -368,7 +385,7 @@ def func(corner):
     signal = (f"vsig10 sig mid sin(0 10m 10 {start})\n"
               f"vsig60 mid 0 sin(0 10m 60 {start})")
     deck = whole_deck(corner, code, "MILAN whole circuit, 10 Hz and 60 Hz tones", signal, stop)
-    run_from_power_down(deck, corner.folder, "func", WHOLE_OPTIONS)
+    run_from_power_down(deck, corner.folder, "func", settings_for("whole", corner.process))
     t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
     check_asleep(t, idd, "func")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)

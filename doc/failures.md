@@ -340,3 +340,18 @@ integrates each source's output noise as a power law between points and refers e
 to the input by the gain at its upper point, and with the edge at 37.9 Hz the gain falls
 steeply inside the band. The model integrated the input-referred density itself. It now follows
 ngspice's rule and reads 42.3 uVrms there, and the design's figures moved by about 0.5%.
+
+## Crawled first tries in every sign-off
+Both clean-clone sign-offs of the drawn cell with the model and the plain decks (the runs of
+443875a and aa319e3) took 35 and 32.6 minutes, over the 30 minutes that CI may take. In both,
+three power-down transients crawled on their first integration setting, were stopped by the
+guard and got through on the second: wake and function at ff with gear at 1e-4, and the loaded
+start-up at ss with gear at 1e-3. The function bench at ff was the last to end: its first try
+ran about 8 minutes and its second 8 more. Run alone with the guard printing each chunk, that
+first try accepted 2000 points in 453 s and crawled at 2.25022 ms, the first rising clock edge
+after en. With the guard pausing every 100 points instead of 1000 the same run went through that
+edge after about 300 slow points and finished in 722 s, with 60 Hz rejection 44.40 dB against
+44.42 dB from gear at 1e-3. A pause itself thus moves the crawl, like every other change
+recorded above, and that run took 12 minutes where gear at 1e-3 takes about 8, so the guard
+was left as it is. Fix: at those two process corners the bench tries the setting that got
+through first and the other second; the figures are those of the same setting as before.
