@@ -54,7 +54,7 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-The clean-clone `.ci/run` of commit 443875a on 2026-12-24 (18:47 to 19:22) ended with SIGNOFF
+The clean-clone `.ci/run` of commit a501744 on 2026-12-24 (21:53 to 22:18) ended with SIGNOFF
 PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its
 ladder load) and milan, every row met at every corner. Every OTA in it is the extracted cell
 (Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters and
