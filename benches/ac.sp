@@ -5,11 +5,6 @@ MILAN edge and rejection after trim
 .include milan_fixture.inc
 
 vsig sig 0 dc 0 ac 1
-ven en_s 0 {vddd}
-ren en_s en_a 1k
-cen en_a 0 50f
-vhcm hold_cm 0 0
-vhdm hold_dm 0 0
 
 .options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 

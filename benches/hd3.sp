@@ -6,11 +6,6 @@ MILAN third harmonic at 10 Hz after trim
 
 * 20 mVpp differential first, then 30 mVpp
 vsig sig 0 dc 0 ac 1 sin(0 10m 10)
-ven en_s 0 {vddd}
-ren en_s en_a 1k
-cen en_a 0 50f
-vhcm hold_cm 0 0
-vhdm hold_dm 0 0
 
 .options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
 

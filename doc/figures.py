@@ -93,14 +93,20 @@ def mismatch(spec, out, run, source):
 
 
 # TRIM
+def logged_code(folder):
+    """The trim code that one ac run printed last, or None."""
+    found = re.findall(r"(?m)^trim_code = (\d+)", (folder / "run.log").read_text())
+    return int(found[-1]) if found else None
+
+
 def trim_codes(spec):
     """{corner: [code of each mismatch sample]} read from each ac run's log."""
     codes = {corner: [] for corner in CORNERS}
     for folder in sorted((spec / "ac").glob("*_sample_*")):
         corner = folder.name.split("_sample_")[0]
-        found = re.findall(r"(?m)^trim_code = (\d+)", (folder / "run.log").read_text())
-        if corner in codes and found:
-            codes[corner].append(int(found[-1]))
+        code = logged_code(folder)
+        if corner in codes and code is not None:
+            codes[corner].append(code)
     if not all(codes.values()):
         raise SystemExit("no trim code was read at some corner")
     return codes
@@ -220,10 +226,10 @@ def trim_table(spec):
     codes = trim_codes(spec)
     lines = ["| Corner | Nominal part | Mismatch samples, least to greatest |", "|---|---|---|"]
     for corner, label in CORNERS.items():
-        found = re.findall(r"(?m)^trim_code = (\d+)", (spec / "ac" / corner / "run.log").read_text())
-        if not found:
+        code = logged_code(spec / "ac" / corner)
+        if code is None:
             raise SystemExit(f"no trim code in the nominal ac run at {corner}")
-        lines.append(f"| {label} | {found[-1]} | {min(codes[corner])} to {max(codes[corner])} |")
+        lines.append(f"| {label} | {code} | {min(codes[corner])} to {max(codes[corner])} |")
     return "\n".join(lines)
 
 

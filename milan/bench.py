@@ -29,21 +29,6 @@ EDGE_OPTIONS = [".options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7",
                 ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
                 ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7"]
 WHOLE_OPTIONS = [EDGE_OPTIONS[1], EDGE_OPTIONS[0], EDGE_OPTIONS[2]]
-# At one process corner each list's first setting crawled in both clean-clone sign-offs of the
-# drawn cell with the model and the plain decks, and the second got through: wake and function
-# at ff, where gear at 1e-4 crawled at 2.25 ms (the first clock edge after en) and was stopped
-# after about 8 minutes, and the loaded start-up at ss, where gear at 1e-3 crawled. There the
-# first two settings swap places, so the run that got through is tried first; the figures are
-# those of the same setting as before (Design failures, "Crawled first tries in every sign-off").
-SWAPPED_AT = {"whole": "ff", "loaded": "ss"}
-
-
-def settings_for(kind, process):
-    """The integration settings that a power-down transient of this kind tries, in order."""
-    order = WHOLE_OPTIONS if kind == "whole" else EDGE_OPTIONS
-    if SWAPPED_AT.get(kind) == process:
-        order = [order[1], order[0]] + order[2:]
-    return order
 # Power-down current above which a run is taken as not in power-down before the edge.
 ASLEEP_A = 100e-9
 # The edge reads nothing below 10 Hz, and this grid holds the ac deck's points from there.
@@ -161,6 +146,23 @@ end"""
     return deck[:match.start()] + loop + deck[match.end():]
 
 
+# At one process corner each list's first setting crawled in both clean-clone sign-offs of the
+# drawn cell with the model and the plain decks, and the second got through: wake and function
+# at ff, where gear at 1e-4 crawled at 2.25 ms (the first clock edge after en) and was stopped
+# after about 8 minutes, and the loaded start-up at ss, where gear at 1e-3 crawled. There the
+# first two settings swap places, so the run that got through is tried first; the figures are
+# those of the same setting as before (Design failures, "Crawled first tries in every sign-off").
+SWAPPED_AT = {"whole": "ff", "loaded": "ss"}
+
+
+def settings_for(kind, process):
+    """The integration settings that a power-down transient of this kind tries, in order."""
+    order = WHOLE_OPTIONS if kind == "whole" else EDGE_OPTIONS
+    if SWAPPED_AT.get(kind) == process:
+        order = [order[1], order[0]] + order[2:]
+    return order
+
+
 def run_from_power_down(deck, folder, name, settings=EDGE_OPTIONS):
     """Run a transient that starts in power-down and crosses the enable edge.
 
@@ -213,9 +215,9 @@ cln outn 0 2p
 """
 
 
-def fixture(corner, code, signal="dc 0 ac 1", en=True, hold=False):
+def fixture(corner, code, en=True, hold=False):
     """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
-    return supplies(corner) + f"""vsig sig 0 {signal}
+    return supplies(corner) + f"""vsig sig 0 dc 0 ac 1
 {enable(corner, en)}vhcm hold_cm 0 {corner.vddd if hold else 0}
 vhdm hold_dm 0 {corner.vddd if hold else 0}
 """ + driven_core(corner, code)
