@@ -1,4 +1,6 @@
+import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -54,6 +56,17 @@ def load(path, cell_name=None):
         if cell is None:
             raise RuleError(f"no cell {cell_name} in {path}")
     return layout, cell
+
+
+def check_netlist(path, cell_name):
+    """The netlist under sign-off must define the measured cell, so that the figures are of
+    the circuit that is simulated."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RuleError(f"cannot read netlist {path}: {error}") from None
+    if not re.search(rf"^\.subckt\s+{re.escape(cell_name)}\s", text, re.IGNORECASE | re.MULTILINE):
+        raise RuleError(f"{path} does not define {cell_name}")
 
 
 def region(layout, cell, spec):
@@ -120,9 +133,11 @@ def spacing_markers(layout, cell, layers, space, width, run):
 
 
 # FIGURES
-def measure(path, cell_name=None):
+def measure(path, cell_name=None, netlist=None):
     """Figures and markers of a drawn cell, flattened."""
     layout, cell = load(path, cell_name)
+    if netlist is not None:
+        check_netlist(netlist, cell.name)
     layers = [ACTIV] + list(METALS.values())
     if all(region(layout, cell, spec).is_empty() for spec in layers):
         raise RuleError(f"{cell.name} holds neither Activ nor metal")
@@ -138,11 +153,13 @@ def measure(path, cell_name=None):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: rules.py GDS [CELL]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="rules.py")
+    parser.add_argument("gds")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--netlist", help="a netlist that must define the cell")
+    args = parser.parse_args(argv[1:])
     try:
-        figures, markers, dbu = measure(*argv[1:])
+        figures, markers, dbu = measure(args.gds, args.cell, args.netlist)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

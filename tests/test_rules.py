@@ -132,12 +132,22 @@ def test_prints_every_figure(tmp_path):
     assert "lub_nplus_out_um2: x 20.00 to 30.00, y 0.00 to 2.00" in result.stderr
 
 
+def test_netlist_names_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt case a b\nr1 a b 1k\n.ends case\n")
+    result = run(draw(tmp_path, strip(True)), "--netlist", netlist)
+    assert result.returncode == 0 and "lub_nplus_out_um2 = 20.000" in result.stdout
+
+
 def test_bad_input_fails(tmp_path):
     good = draw(tmp_path, strip(True))
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(bytes(range(256)) * 8)
     empty = draw(tmp_path, [], name="empty")
-    for args in [(tmp_path / "missing.gds",), (garbled,), (good, "milan_ota"), (empty,)]:
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt case_b a b\nr1 a b 1k\n.ends\n")
+    for args in [(tmp_path / "missing.gds",), (garbled,), (good, "milan_ota"), (empty,),
+                 (good, "--netlist", other), (good, "--netlist", tmp_path / "missing.spice")]:
         result = run(*args)
         assert result.returncode != 0 and result.stdout == ""
     with pytest.raises(rules.RuleError):

@@ -145,7 +145,7 @@ with its figure and reason, in signoff/pending.
 |---|---|
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
-| layout/ | the OTA cell's klayout.db script, its snapshot script and Magic's extraction configuration |
+| layout/ | the OTA cell's klayout.db script, its own LU.b and wide-metal spacing measurement, its snapshot script and Magic's extraction configuration |
 | benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), and the OTA characterisation |
 | milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements and extracted-netlist merge (Python) |
 | model/ | the filter model and its bench (Python) |

@@ -60,6 +60,23 @@ rail column. No N+ area lies more than 16 um from a substrate tie (LU.b). The do
 pairs and the cascodes have an ntap under the spine, and the doublets and the CMFB pairs have
 one more ntap row across their width (LU.a).
 
+## Own rule measurements
+
+The kit's LU.b passes an N+ shape as soon as any part of it lies within 20 um of a tie, so
+layout/rules.py measures every part. It derives pwell, N+ and the substrate ties as the kit's
+deck does, grows the ties by a 20 um circle and reports the N+ area left outside
+(lub_nplus_out_um2). It also counts the wide-metal spacing violations of Metal1 to Metal5 and
+TopMetal2, each place one merged marker, and prints where each lies on stderr.
+
+The spacing check runs without shielding. With shielding, as in the kit's Mn.e, two wide Metal3
+lines 0.22 um apart passed the kit's deck in a two-line test GDS (KLayout in batch, back end),
+while our check flags them.
+
+The bench `rules` in signoff/milan_ota.toml runs the script on build/gds/milan_ota.gds and
+holds each of its five figures to 0. On the present cell all five are 0, in 0.3 s. The planted
+fault tests/faults/tie_rows_short.patch cuts every NMOS tie row to its last 11 um. Under it the
+kit's DRC still passes, and lub_nplus_out_um2 reads 4540 um2, which fails the row.
+
 ## Results
 
 Figures of the extracted cell, from `make extracted` and `signoff run signoff/milan_ota.toml`
