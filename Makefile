@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include mk/cosim.mk
 
-.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow model-records clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow operating model-records clean
 
 all: venv cosim
 
@@ -103,6 +103,21 @@ $(CROSSING_DIR)/%.log:
 	{ $(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $(@F)) --corner $$corner --at temp=$${temp%c} \
 		$(if $(filter ota_gm.log,$(@F)),--schematic) --samples 0 -j 1 --out $(CROSSING_DIR)/$*; \
 		echo "exit $$?"; } > $@ 2>&1
+
+# OPERATING CONDITIONS
+# The recovery bench at the three corners, outside CI, for the datasheet: a vdd interruption
+# and a vdd dip while enabled, and an input overload.
+OPERATING_DIR := build/operating
+OPERATING_CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
+
+operating: venv extracted
+	rm -rf $(OPERATING_DIR)
+	mkdir -p $(OPERATING_DIR)
+	$(MAKE) -j3 $(foreach corner,$(OPERATING_CORNERS),$(OPERATING_DIR)/$(corner).log)
+	grep -h "^recovery" $(OPERATING_DIR)/*.log
+
+$(OPERATING_DIR)/%.log:
+	$(SIGNOFF) sim $(CONFIG) recovery --corner $* -j 1 --out $(OPERATING_DIR)/$* > $@ 2>&1
 
 # MODEL RECORDS
 # The model's trim across temperature, noise spectrum and 1000 Gm mismatch draws at each corner,
