@@ -80,9 +80,10 @@ def merge_fingers(text):
 
     Magic extracts every finger of a multi-finger device, and every finger row of a stack, as a
     device of its own. Fingers with the same model, length, gate, bulk and channel nets become one
-    device with their widths and junctions summed and ng set to their count; dummies (drain, gate
-    and source on one net) are dropped. Every other line is kept as it is. Returns the new text and
-    the number of devices before and after.
+    device with their widths and ng set to their count; dummies (drain, gate and source on one net)
+    are dropped. Each finger's junction areas and perimeters are added to the merged device's
+    terminal on the same net, whichever way round the finger was drawn. Every other line is kept
+    as it is. Returns the new text and the number of devices before and after.
     """
     out, groups, order, before = [], {}, [], 0
     joined = re.sub(r"\n\+", " ", text)
@@ -113,8 +114,10 @@ def merge_fingers(text):
             out.append(key)
         group = groups[key]
         group["ng"] += int(params.get("ng", "1"))
-        for name in ("w", "as", "ad", "ps", "pd"):
-            group[name] += spice_number(params.get(name, "0"))
+        group["w"] += spice_number(params["w"])
+        flipped = drain != group["nets"][0]
+        for name, other in (("as", "ad"), ("ad", "as"), ("ps", "pd"), ("pd", "ps")):
+            group[other if flipped else name] += spice_number(params.get(name, "0"))
     if before == 0:
         raise NetlistError("no MOS device found")
     lines = []
