@@ -1,7 +1,6 @@
-"""Figures of the routed sequencer, read from the stock flow's reports."""
+"""Figures of the routed sequencer, read from the stock flow's reports and the kit's DRC."""
 import json
 import math
-import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -13,8 +12,13 @@ ROUTE_METRICS = (
     "detailedroute__antenna__violating__pins",
 )
 
-# Chip-level fill rules: global density and coverage of 800 um windows.
-FILL_RULE = re.compile(r"density|coverage ratio", re.IGNORECASE)
+# CHIP FILL RULES
+# The kit's minimum global density and minimum coverage of 800 um windows, which chip fill meets.
+# Fill only adds shapes, so every maximum is counted with the other rules.
+FILL_RULES = frozenset((
+    "AFil.g", "GFil.g", "M1.j", "M2.j", "M3.j", "M4.j", "M5.j", "TM1.c", "TM2.c",
+    "AFil.g2", "M1Fil.h", "M2Fil.h", "M3Fil.h", "M4Fil.h", "M5Fil.h",
+))
 
 
 class FlowError(ValueError):
@@ -65,17 +69,14 @@ def klayout_violations(text):
         raise FlowError(f"the DRC report cannot be read: {error}") from None
     if root.tag != "report-database" or root.find("items") is None:
         raise FlowError("the DRC report holds no item list")
-    descriptions = {}
-    for category in root.iter("category"):
-        name = category.findtext("name")
-        if name is not None:
-            descriptions[name.strip()] = category.findtext("description") or ""
+    known = {(category.findtext("name") or "").strip().strip("'") for category in root.iter("category")}
+    known.discard("")
     rules = fill = 0
     for item in root.find("items").iter("item"):
         name = (item.findtext("category") or "").strip().strip("'")
-        if name not in descriptions:
+        if name not in known:
             raise FlowError(f"a DRC item names no known rule: {name!r}")
-        if FILL_RULE.search(descriptions[name]):
+        if name in FILL_RULES:
             fill += 1
         else:
             rules += 1
@@ -102,7 +103,6 @@ def main(argv):
         return 2
     work = Path(argv[0])
     logs = work / "logs" / STAGE
-    reports = work / "reports" / STAGE
     try:
         slack = {}
         for corner in ("slow", "fast"):
@@ -110,7 +110,7 @@ def main(argv):
             print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns")
             slack[corner] = worst_slack(setup, hold)
         drc, antenna_nets, antenna_pins = route_violations(read_json(logs / "5_2_route.json"))
-        rules, fill = klayout_violations(read_text(reports / "6_drc.lyrdb"))
+        rules, fill = klayout_violations(read_text(work / "drc" / "6_final_milan_seq_full.lyrdb"))
         final = read_json(logs / "6_report.json")
         cells = final["finish__design__instance__count__stdcell"]
         area = final["finish__design__instance__area__stdcell"]

@@ -68,19 +68,26 @@ def lyrdb(*items):
     return f"""<?xml version="1.0" encoding="utf-8"?>
 <report-database>
  <categories>
-  <category><name>M1.b</name><description>Min. Metal1 space or notch = 0.18</description></category>
-  <category><name>M1.j/k</name><description>Global Metal1 density [%] = 35.0 .. 60.0</description></category>
-  <category><name>AFil.g2/g3</name><description>Activ coverage ratio for any 800 x 800 um2 chip area</description></category>
+  <category><name>M1.b</name><description>5.16. M1.b: Min. Metal1 space or notch = 0.18</description></category>
+  <category><name>M1.j</name><description>5.16. M1.j: Min. global Metal1 density [%]: 35.00.</description></category>
+  <category><name>M1.k</name><description>5.16. M1.k: Max. global Metal1 density [%]: 60.00.</description></category>
+  <category><name>AFil.g2</name><description>5.6. AFil.g2: Min. Activ coverage ratio for any 800 x 800 um2 chip area [%]: 25.00.</description></category>
+  <category><name>M3Fil.k</name><description>5.18. M3Fil.k: Max. Metal3 and Metal3:filler coverage ratio for any 800 x 800 um2 chip area [%]: 75.00.</description></category>
  </categories>
  <items>{entries}</items>
 </report-database>
 """
 
 
-def test_klayout_splits_fill_rules():
-    assert figures.klayout_violations(lyrdb("M1.b", "M1.b", "M1.j/k", "AFil.g2/g3")) == (2, 2)
-    assert figures.klayout_violations(lyrdb("M1.j/k")) == (0, 1)
+def test_klayout_leaves_out_listed_fill_rules():
+    assert figures.klayout_violations(lyrdb("M1.b", "M1.b", "M1.j", "AFil.g2")) == (2, 2)
+    assert figures.klayout_violations(lyrdb("M1.j")) == (0, 1)
     assert figures.klayout_violations(lyrdb()) == (0, 0)
+
+
+def test_klayout_counts_maximum_density_rules():
+    assert figures.klayout_violations(lyrdb("M1.k")) == (1, 0)
+    assert figures.klayout_violations(lyrdb("M3Fil.k", "M1.j", "M1.k")) == (2, 1)
 
 
 def test_klayout_unknown_rule():

@@ -91,7 +91,8 @@ Known limits:
   integration settings. In the crossings run outside the corners (MILAN crossings) wake crawled
   with every setting at three of nine crossings, and the loaded start-up at one, so those four
   are not shown.
-- The sequencer flow's DRC count leaves out the density and coverage rules, which chip fill meets.
+- The sequencer flow's DRC count leaves out the kit's minimum density and coverage rules, which
+  chip fill meets.
 
 ## Use
 
@@ -109,9 +110,10 @@ and rewrites doc/crossings.md:
 
 The sequencer alone: its self-checking testbench and reset test in Icarus, on the RTL and on a
 Yosys mapping to the kit's cells (`make logic`, a second), and the kit's stock OpenROAD flow with
-OpenSTA at its slow and fast corners (`make flow`, about a minute, routed GDS in build/flow).
-The flow's DRC count leaves out the global density and 800 um coverage rules, which a 96 um
-block cannot meet alone and which chip fill meets (milan_seq, OpenROAD flow).
+the kit's KLayout DRC deck and OpenSTA at its slow and fast corners (`make flow`, about two
+minutes, routed GDS in build/flow). The flow's DRC count leaves out the minimum global density
+and 800 um coverage rules, which a 96 um block cannot meet alone and which chip fill meets
+(milan_seq, OpenROAD flow).
 
     make logic flow
 

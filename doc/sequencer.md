@@ -113,10 +113,10 @@ check plants it in a copy of the project, where the row logic_bench fails with l
 ## OpenROAD flow
 
 The command bench `flow` (flow/run.sh, `make flow`) runs the kit's stock ORFS flow on milan_seq
-with flow/config.mk and flow/constraint.sdc, then the flow's KLayout DRC (`make drc`), then
-OpenSTA once at each corner. It works in the signoff run folder, or in build/flow under `make
-flow`, and the routed GDS is results/ihp-sg13g2/milan_seq/base/6_final.gds there. The flow runs
-on two cores.
+with flow/config.mk and flow/constraint.sdc, then the kit's own KLayout DRC deck on the routed
+GDS, then OpenSTA once at each corner. It works in the signoff run folder, or in build/flow under
+`make flow`, and the routed GDS is results/ihp-sg13g2/milan_seq/base/6_final.gds there. The flow
+runs on two cores.
 
 - Both Liberty corners are loaded during repair: slow (1.08 V, 125 C) and fast (1.32 V, -40 C),
   which bracket the specification's supply and temperature range. HOLD_SLACK_MARGIN is 0.1 ns.
@@ -139,24 +139,43 @@ fails if check_setup finds anything untimed. The platform has one extraction rul
 parasitics are the same at both corners. A corner's figure is the worst of its setup and hold
 slack, recovery and removal included.
 
-The violation count adds the detailed router's DRC errors, the antenna nets and pins that
-check_antennas finds after routing, and the violations of the kit's minimal KLayout deck. The
-deck's density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and
-TopMetal1 and 2, and coverage of 800 um windows) are left out of the count, because a 96 um
-block cannot meet them alone and they are met by fill at chip level. The bench prints their
-number on a line of its own.
+The kit's deck (run_drc.py of the IHP SG13G2 kit) runs with its full rule set, the extra rules
+included, in two parts at a time (`--mp=2 --density_thr=1`), and writes its merged report to
+drc/6_final_milan_seq_full.lyrdb in the run folder. We run it instead of the flow's `make drc`,
+which runs only the platform's minimal deck. The routed GDS holds its pins on the kit's pin
+datatype (2), so the deck reads it as written. run_drc.py exits with 1 both for violations and
+for some failures, and in parallel parts it only logs a part that crashed, so the bench fails
+when the log names an exception, the exit code is above 1 or the merged report is missing.
 
-Results of `make flow` on 2026-12-24, the same as those of `signoff sim signoff/milan.toml flow`:
+The violation count adds the detailed router's DRC errors, the antenna nets and pins that
+check_antennas finds after routing, and every item of the kit's deck except the chip fill rules
+below. A 96 um block cannot meet a chip's density and coverage on its own, and chip fill meets
+them, so these minimums are left out by rule name:
+
+| Rules | Check |
+|---|---|
+| AFil.g, GFil.g | global density of Activ and GatPoly, minimum |
+| M1.j, M2.j, M3.j, M4.j, M5.j | global density of Metal1 to Metal5, minimum |
+| TM1.c, TM2.c | global density of TopMetal1 and TopMetal2, minimum |
+| AFil.g2, M1Fil.h, M2Fil.h, M3Fil.h, M4Fil.h, M5Fil.h | coverage of Activ and Metal1 to Metal5 in any 800 um window, minimum |
+
+Fill only adds shapes, so it cannot repair a maximum. The maximum density and coverage rules
+(AFil.g1, AFil.g3, M1.k to M5.k, M1Fil.k to M5Fil.k, TM1.d, TM2.d, LBE.i) are counted like every
+other rule. The bench prints the number of items left out on a line of its own.
+
+Results of `make flow` on 2026-12-25:
 
 | Figure | Limit | Result |
 |---|---|---|
 | slack_slow_ns (hold; setup 799998.95) | at least 0 | 0.3016 |
 | slack_fast_ns (hold; setup 799999.83) | at least 0 | 0.1268 |
 | violations | 0 | 0 |
-| fill and density rules left to chip fill | | 15 |
+| fill rules left to chip fill | | 9 (AFil.g, GFil.g, M1.j to M5.j, TM1.c, TM2.c) |
 | cells, fill aside | | 56 (12 flops, 3 clock buffers, 5 port buffers, 1 buffer added at placement, 1 tie cell) |
 | cell area | | 1014.2 um2 |
 | die | | 96.4 by 96.4 um |
-| run time, two cores | | 56 s |
+| run time, two cores | | 110 s, of which the kit's DRC 63 s |
 
+The coverage rules flagged nothing on the block, although its densities lie far below their
+minimums (Metal2 1.9%, Metal4 0.6%). We did not look further, since they are left to chip fill.
 The flow's repair found no hold violation, so no hold buffer was inserted.
