@@ -90,13 +90,16 @@ cmfb), which is in parallel with their own gate capacitance.
 
 ## Extracted netlist
 
-Magic writes every finger and every finger row of a stack as a device of its own, 476 MOS in
+Magic writes every finger and every finger row of a stack as a device of its own, 500 MOS in
 all, of which 74 are dummies. Five such cells made the ladder five times slower to simulate.
 `make extracted` runs `signoff extract layout/magic.toml milan_ota` and merges the parallel
-fingers of that netlist into 124 devices (widths and junctions summed, ng their count, dummies
-dropped, every wiring capacitor kept) with `python3 -m milan.netlist merge`. Both sign-off
-configurations simulate the merged netlist (`extracted` in signoff/milan_ota.toml and
-signoff/milan.toml).
+fingers of that netlist into 148 devices, as many as the schematic holds, with `python3 -m
+milan.netlist merge`. Widths are summed and ng is the finger count, dummies are dropped and
+every wiring capacitor is kept. Each finger's junction areas and perimeters go to the merged
+device's terminal on the same net, so a finger drawn the other way round keeps its drain and
+source junctions on their own nets. In the present cell every finger of a device is drawn the
+same way round. Both sign-off configurations simulate the merged netlist (`extracted` in
+signoff/milan_ota.toml and signoff/milan.toml).
 
 ## Chip-level MIM area
 
