@@ -389,21 +389,24 @@ def main(argv):
     equations.trim_code(edge_at_trim)
     code, model_edges = load_model(path, fixture_text).trim()
 
-    # FIGURES AT THE CORNER'S TEMPERATURE
-    bank.ensure(corner.temp, code, noise=True)
-    model = load_model(path, fixture_text)
-    ours = model.figures(corner.temp, code)
-    our_noise = model.noise_uvrms(corner.temp, code)
-    print(f"model parameters: {path}, {time.monotonic() - started:.0f} s")
-    print_sources(model, code, corner.temp)
-
-    # TRANSISTORS
+    # TRANSISTORS' TRIM
+    # A trimmed part runs at the code found on its own core, so the model is compared with the
+    # transistors at that code. The model's own choice is printed beside it.
     their_code, their_edges = transistor_trim(corner)
-    theirs, their_noise = transistor_figures(corner, code)
+    bank.ensure(corner.temp, their_code, noise=True)
+    bank.ensure(TRIM_TEMPERATURE, their_code)
+    model = load_model(path, fixture_text)
+    model_edges[their_code] = model.filter(TRIM_TEMPERATURE, their_code).edge(core.TRIM_SWEEP)
+    ours = model.figures(corner.temp, their_code)
+    our_noise = model.noise_uvrms(corner.temp, their_code)
+    print(f"model parameters: {path}, {time.monotonic() - started:.0f} s")
+    print_sources(model, their_code, corner.temp)
+
+    # FIGURES AT THE CORNER'S TEMPERATURE
+    theirs, their_noise = transistor_figures(corner, their_code)
 
     rows = [("trim code at 27 C", f"{code}", f"{their_code}"),
-            ("edge at 27 C, chosen code (Hz)", f"{model_edges[code]:.4g}",
-             f"{their_edges[code]:.4g}" if code in their_edges else "not simulated"),
+            ("edge at 27 C (Hz)", f"{model_edges[their_code]:.4g}", f"{their_edges[their_code]:.4g}"),
             ("edge (Hz)", f"{ours.edge_hz:.4g}", f"{theirs.edge_hz:.4g}"),
             ("rejection at 60 Hz (dB)", f"{ours.rej60_db:.4g}", f"{theirs.rej60_db:.4g}"),
             ("least rejection 59 to 61 Hz (dB)", f"{ours.rej59_61_db:.4g}", f"{theirs.rej59_61_db:.4g}"),
@@ -412,7 +415,8 @@ def main(argv):
     for label, edges in (("model", model_edges), ("transistors", their_edges)):
         read = ", ".join(f"{k} {edges[k]:.4g}" for k in sorted(edges))
         print(f"edges at 27 C by code, {label}: {read}")
-    print(f"{'figure at ' + corner_name(corner) + ', code ' + str(code):40s} {'model':>10s} {'transistors':>12s}")
+    heading = f"figure at {corner_name(corner)}, code {their_code}"
+    print(f"{heading:40s} {'model':>10s} {'transistors':>12s}")
     for label, mine, other in rows:
         print(f"{label:40s} {mine:>10s} {other:>12s}")
 

@@ -140,8 +140,8 @@ From the clean-clone .ci/run of commit a501744, 2026-12-24 21:53 to 22:18.
 A Python model of the ladder's state equations (Filter model) takes each OTA's Gm, output
 conductance, node capacitances and input noise from simulations of milan_ota and milan_bias at
 the corner, picks the trim code, and predicts edge, rejection and noise. The model bench then
-simulates the whole core at the model's code and compares, and the specification holds the two
-within 3 dB on 60 Hz rejection. Records too long for CI (1000 mismatch draws of Gm, the noise
+trims the whole core, simulates it at its own code and compares the model at that code, and the
+specification holds the two within 3 dB on 60 Hz rejection. Records too long for CI (1000 mismatch draws of Gm, the noise
 spectrum by OTA, the trim code across temperature) come from the model and are
 recorded in the Filter model note.
 

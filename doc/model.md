@@ -57,7 +57,7 @@ spaced as ngspice 45 spaces them.
 The bench writes every fitted parameter to model_parameters.json in its run folder and builds the
 model from that file through its loader, which refuses a missing, unreadable or incomplete file.
 The file holds one set of OTA parameters per temperature and trim code, the value of every
-element geometry of the ladder, and the fitted noise at the chosen code.
+element geometry of the ladder, and the fitted noise at the compared code.
 
 | Parameter | Meaning | Source |
 |---|---|---|
@@ -74,11 +74,11 @@ element geometry of the ladder, and the fitted noise at the chosen code.
 Every OTA deck holds milan_bias with its level shifters at the code, exactly as in the core, and
 five milan_ota cells on vbp. Three are measured (pair A, pair B, output) and two are idle,
 because vbp carries the gate leakage of every OTA on it and moves by about 1 mV with the count.
-The 27 C decks are run only for the codes that the bisection visits, and the decks at the
-corner's temperature only for the chosen code. A deck whose operating point needs ngspice's
-transient fallback is repeated with tighter absolute or relative tolerance, and the bench prints
-the setting it used. The bench prints each parameter group's source, the values at the chosen
-code and each node's capacitance.
+The 27 C decks are run only for the codes that the bisection visits and for the transistors'
+trim code, and the decks at the corner's temperature only for the transistors' trim code. A deck
+whose operating point needs ngspice's transient fallback is repeated with tighter absolute or
+relative tolerance, and the bench prints the setting it used. The bench prints each parameter
+group's source, the values at the compared code and each node's capacitance.
 
 A few effects are left out, and were measured small at tt in development decks:
 
@@ -94,9 +94,16 @@ A few effects are left out, and were measured small at tt in development decks:
 
 ## Model against transistors
 
-`signoff sim signoff/milan.toml model --corner CORNER --samples 0 -j 1`, run of 2026-12-24 on the
-extracted OTA cell. Both columns of a corner are at the code that the model chose, apart from the
-transistors' own trim code, which comes from the benches' bisection on the core.
+The bench trims the core with the benches' bisection and compares the model with the
+transistors at the code found there, which is the code a trimmed part runs at. The model's own
+trim code is printed beside it.
+
+The table is from `signoff sim signoff/milan.toml model --corner CORNER --samples 0 -j 1`, run of
+2026-12-24 on the extracted OTA cell, when both columns of a corner were still at the model's
+code. At tt and ff the two codes agree. The runs of 2026-12-25 at the transistors' code (`-j 2`)
+gave the same figures at tt (rej60_err_db 0.0010, 41 s). At ss, code 12, the model read an edge
+of 45.76 Hz against 45.72 Hz, 43.88 dB against 43.84 dB at 60 Hz and 26.62 uVrms against 26.61
+uVrms, with rej60_err_db 0.038 (79 s).
 
 | Figure | tt model | tt transistors | ss model | ss transistors | ff model | ff transistors |
 |---|---|---|---|---|---|---|
