@@ -163,7 +163,8 @@ Fill only adds shapes, so it cannot repair a maximum. The maximum density and co
 (AFil.g1, AFil.g3, M1.k to M5.k, M1Fil.k to M5Fil.k, TM1.d, TM2.d, LBE.i) are counted like every
 other rule. The bench prints the number of items left out on a line of its own.
 
-Results of `make flow` on 2026-12-25:
+Results of `make flow` on 2026-12-25. `signoff sim signoff/milan.toml flow` on the same day gave
+the same figures in 91 s, of which the kit's DRC took 50 s.
 
 | Figure | Limit | Result |
 |---|---|---|
