@@ -9,28 +9,44 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT))
+
+from milan.centroid import spread  # noqa: E402
+
 OUT = ROOT / "build" / "gds" / "milan_ota.gds"
 
 # SIZES
 # Finger width and length in um, devices in series, parallel fingers. A stack is one PCell
 # with `series` gates on shared diffusion; its fingers are rows joined by Metal2 columns.
+# A finger of `split` 2 is drawn as two rows of half its width, so that single-finger devices
+# can be placed about a common centroid. Matched devices are split alike to keep their ratio.
 SIZES = {
-    "tail": dict(w=4, l=10, series=4, fingers=1),         # xmta*, xmtb*, xmct*, xmur
-    "pair_big": dict(w=10, l=10, series=1, fingers=4),      # xma1p, xma2n, xmb1p, xmb2n
-    "pair_small": dict(w=10, l=10, series=1, fingers=1),    # xma1n, xma2p, xmb1n, xmb2p
-    "subtract_diode": dict(w=2, l=10, series=8, fingers=4),   # xmud
-    "subtract": dict(w=2, l=10, series=8, fingers=5),     # xmup, xmun
-    "cascode": dict(w=2, l=2, series=1, fingers=1),       # xmkp, xmkn
-    "divider": dict(w=2, l=10, series=8, fingers=10),     # xmdp, xmdn
-    "sink": dict(w=2, l=10, series=8, fingers=1),         # xmsp, xmsn
-    "source": dict(w=8, l=10, series=8, fingers=1),       # xmop, xmon
-    "cmfb_diode": dict(w=8, l=10, series=8, fingers=5),   # xmcp
-    "cmfb_pair": dict(w=8, l=8, series=1, fingers=1),     # xmc1 to xmc4
-    "sense_diode": dict(w=1, l=10, series=1, fingers=3),  # xmcd
-    "sense_mirror": dict(w=1, l=10, series=1, fingers=1),  # xmcm
-    "clamp": dict(w=0.3, l=0.13, series=2, fingers=1),    # xmz*, power-down clamps
-    "plate": dict(side=74.49, count=3),                   # cap_cmim, square, per output
+    "tail": dict(w=4, l=10, series=4, fingers=1, split=2),         # xmta*, xmtb*, xmct*, xmur
+    "pair_big": dict(w=10, l=10, series=1, fingers=4, split=2),    # xma1p, xma2n, xmb1p, xmb2n
+    "pair_small": dict(w=10, l=10, series=1, fingers=1, split=2),  # xma1n, xma2p, xmb1n, xmb2p
+    "subtract_diode": dict(w=2, l=10, series=8, fingers=4),        # xmud
+    "subtract": dict(w=2, l=10, series=8, fingers=5),              # xmup, xmun
+    "cascode": dict(w=2, l=2, series=1, fingers=1),                # xmkp, xmkn
+    "divider": dict(w=2, l=10, series=8, fingers=10, split=2),     # xmdp, xmdn
+    "sink": dict(w=2, l=10, series=8, fingers=1, split=2),         # xmsp, xmsn
+    "source": dict(w=8, l=10, series=8, fingers=1, split=2),       # xmop, xmon
+    "cmfb_diode": dict(w=8, l=10, series=8, fingers=5, split=2),   # xmcp
+    "cmfb_pair": dict(w=8, l=8, series=1, fingers=1, split=2),     # xmc1 to xmc4
+    "sense_diode": dict(w=1, l=10, series=1, fingers=3),           # xmcd
+    "sense_mirror": dict(w=1, l=10, series=1, fingers=1),          # xmcm
+    "clamp": dict(w=0.3, l=0.13, series=2, fingers=1),             # xmz*, power-down clamps
+    "plate": dict(w=66.48, l=62.6, count=4),                       # cap_cmim, per output
 }
+# 25 pF a side, as three plates of 74.49 um square in the schematic
+assert abs(SIZES["plate"]["count"] * SIZES["plate"]["w"] * SIZES["plate"]["l"]
+           - 3 * 74.49 ** 2) < 0.001 * 3 * 74.49 ** 2
+
+
+def drawn(size):
+    """Row width and rows per device of a size."""
+    split = size.get("split", 1)
+    return size["w"] / split, size["fingers"] * split
+
 
 # FLOORPLAN
 SPINE_X = 1.5          # supply spine, Metal2, on the rail strips of every stack
@@ -45,7 +61,7 @@ PORTS = ["vdd", "vss", "inap", "inan", "inbp", "inbn", "outp", "outn", "vcm", "v
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "MIM": (36, 0),
     "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
 }
 STACK_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -143,93 +159,142 @@ class Pins:
 
 
 # STACK ARRAY
-def stack_array(name, kind, size, rows, mains):
-    """Rows of identical stacks, bottom to top, with the drain at local x = 0.
+COLUMN_STEP = 1.0      # between the Metal2 columns of devices whose rows interleave
 
-    A row is "tie", ("tie", exits), "dummy", a label of `mains` (fingers joined by Metal2
-    columns) or ("single", net) (a lone stack whose drain leaves on Metal1). Every row's far
-    strip is the source rail. mains maps a label to "diode" or "exit"; an exit label leaves
-    its drain column through the tie slot that names it, as the gate does through ("tie", "gate").
+
+def stack_array(name, kind, size, rows, devices):
+    """Rows of stacks of equal size, bottom to top, with the drain at local x = 0.
+
+    A row is "tie", ("tie", exits), "dummy" or a device label. devices maps a label to
+    (member, gate net, drain), where drain is "diode" (joined to the gate in each row),
+    ("column", net) (joined by a drain column that leaves through a tie slot naming the label)
+    or a net that each row takes to the channel on Metal1. A gate net named in a tie slot leaves
+    there on Metal1. Every row's far strip is the source rail.
+
+    The rows of a device are joined at every node of the stack by Metal2 columns. Each device
+    has its own columns, offset in x from the strips by a Metal1 stub over the next gate, so that
+    devices can interleave.
     """
     cell = layout.create_cell(name)
     w, l, series = size["w"], size["l"], size["series"]
     pitch = l + 0.38
     strips = [0.15 + k * pitch for k in range(series + 1)]
-    gate_x = 0.34 + l / 2
     right = series * pitch + 0.3
     device = pcell(kind, w=um(w * series), l=um(l), ng=series)
-    pins = Pins()
-
-    def role(row):
-        if isinstance(row, tuple):
-            return row[0]
-        return row if row in ("tie", "dummy") else "main"
+    pins, fingers = Pins(), []
 
     slots, y = [], 0.0
     for row in rows:
         slots.append(y)
-        y += 2.6 if role(row) == "tie" else w + 1.2
+        y += 2.6 if row == "tie" or isinstance(row, tuple) else w + 1.2
     height = y
 
-    gated_slots = [y0 for row, y0 in zip(rows, slots) if role(row) in ("main", "single")]
-    blocks = {}
+    def is_device(row):
+        return isinstance(row, str) and row in devices
+
+    members = {}
     for row, y0 in zip(rows, slots):
-        if role(row) == "main":
-            blocks.setdefault(row, []).append(y0)
+        if is_device(row):
+            members.setdefault(row, []).append(y0)
+    device_rows = [y0 for row, y0 in zip(rows, slots) if is_device(row)]
+    for row, y0 in zip(rows, slots):
         if row == "dummy":
-            assert y0 < gated_slots[0] or y0 > gated_slots[-1], "dummies belong at the ends"
+            assert y0 < device_rows[0] or y0 > device_rows[-1], "dummies belong at the ends"
+
+    gate_nets = list(dict.fromkeys(devices[label][1] for label in members))
+    spacing = [0.0] if len(gate_nets) == 1 else [-2.0, 2.0]
+    gate_x = {net: 0.34 + l / 2 + dx for net, dx in zip(gate_nets, spacing)}
+    tie_start = max(gate_x.values()) + 1.0
+    node_offset = {label: k * COLUMN_STEP for k, label in
+                   enumerate(label for label, ys in members.items() if len(ys) > 1)}
+    column_drains = [label for label in members if isinstance(devices[label][2], tuple)]
+    drain_offset = {label: k * COLUMN_STEP for k, label in enumerate(column_drains)}
+    assert len(gate_nets) == 1 or not column_drains, "a second gate line crosses drain columns"
+
+    def join(x, offset, y_row):
+        if offset:
+            hwire(cell, "Metal1", x, x + offset, y_row)
+        via(cell, "Metal1", "Metal2", x + offset, y_row)
 
     # rows
+    gate_spans = {net: [] for net in gate_nets}
     for row, y0 in zip(rows, slots):
-        if role(row) == "tie":
-            tie(cell, kind, gate_x + 1.0, right + 0.5, y0 + 0.8)
+        if row == "tie" or isinstance(row, tuple):
+            tie(cell, kind, tie_start, right + 0.5, y0 + 0.8)
             via(cell, "Metal1", "Metal2", strips[-1], y0 + 1.3)
             continue
         place(cell, device, 0, y0)
         box(cell, "GatPoly", 0.34, y0 + w + 0.10, strips[-1] - 0.11, y0 + w + 0.42)
-        poly_contact(cell, gate_x, y0 + w + 0.26)
         via(cell, "Metal1", "Metal2", strips[-1], y0 + w / 2)
+        middle = y0 + w / 2
         if row == "dummy":
-            hwire(cell, "Metal1", strips[0], strips[-1], y0 + w / 2)
-            vwire(cell, "Metal1", gate_x, y0 + w / 2, y0 + w + 0.26)
-        elif role(row) == "main":
-            for x in strips[:-1]:
-                via(cell, "Metal1", "Metal2", x, y0 + w / 2)
+            poly_contact(cell, gate_x[gate_nets[0]], y0 + w + 0.26)
+            hwire(cell, "Metal1", strips[0], strips[-1], middle)
+            vwire(cell, "Metal1", gate_x[gate_nets[0]], middle, y0 + w + 0.26)
+            continue
+        member, gate, drain = devices[row]
+        fingers.append((member, db.DTrans(db.DVector(0, y0)), device, None))
+        poly_contact(cell, gate_x[gate], y0 + w + 0.26)
+        gate_spans[gate].append(y0 + w + 0.26)
+        if row in node_offset:
+            for x in strips[1:-1]:
+                join(x, node_offset[row], middle)
+        if drain == "diode":
+            gate_spans[gate].append(middle)
+        if drain == "diode" and gate == gate_nets[0]:
+            hwire(cell, "Metal1", strips[0], gate_x[gate], middle)
+        elif drain == "diode":
+            via(cell, "Metal1", "Metal2", strips[0], middle)
+            hwire(cell, "Metal2", strips[0], gate_x[gate], middle)
+            via(cell, "Metal1", "Metal2", gate_x[gate], middle)
+        elif isinstance(drain, tuple):
+            join(strips[0], drain_offset[row], middle)
         else:
-            hwire(cell, "Metal1", -0.5, strips[0], y0 + w / 2)
-            pins.add(row[1], "Metal1", -0.5, y0 + w / 2)
-
-    # gate line, rail and columns
-    vwire(cell, "Metal1", gate_x, gated_slots[0] + w / 2 - 0.2, gated_slots[-1] + w + 0.26)
-    vwire(cell, "Metal2", strips[-1], slots[0] + 1.3, slots[-1] + 1.3)
-    for label, ys in blocks.items():
-        for x in strips[1:-1]:
-            vwire(cell, "Metal2", x, ys[0] + w / 2, ys[-1] + w / 2)
-        if mains[label] == "diode":
-            vwire(cell, "Metal2", strips[0], ys[0] + w / 2, ys[-1] + w / 2)
-            hwire(cell, "Metal2", strips[0], gate_x, ys[0] + w / 2)
-            via(cell, "Metal1", "Metal2", gate_x, ys[0] + w / 2)
+            hwire(cell, "Metal1", -0.5, strips[0], middle)
+            pins.add(drain, "Metal1", -0.5, middle)
 
     # exits through tie slots
+    drain_spans = {label: [ys[0] + w / 2, ys[-1] + w / 2] for label, ys in members.items()}
     for row, y0 in zip(rows, slots):
-        if row == "tie" or role(row) != "tie":
+        if not isinstance(row, tuple):
             continue
         for what in row[1]:
-            if what == "gate":
-                hwire(cell, "Metal1", -0.5, gate_x, y0 + 1.6)
-                pins.add("gate", "Metal1", -0.5, y0 + 1.6)
+            if what in gate_nets:
+                gate_spans[what].append(y0 + 1.6)
             else:
-                ys = blocks[what]
-                vwire(cell, "Metal2", strips[0], ys[0] + w / 2, ys[-1] + w / 2)
-                vwire(cell, "Metal2", strips[0], ys[-1] + w / 2 if y0 > ys[-1] else ys[0] + w / 2,
-                      y0 + 0.8)
-                hwire(cell, "Metal2", -0.5, strips[0], y0 + 0.8)
-                pins.add(what, "Metal2", -0.5, y0 + 0.8)
+                drain_spans[what].append(y0 + 0.8)
+    for row, y0 in zip(rows, slots):
+        if not isinstance(row, tuple):
+            continue
+        for what in row[1]:
+            if what in gate_nets:
+                x_exit, exit_y, layer_name, net = gate_x[what], y0 + 1.6, "Metal1", what
+                crossed = [other for other in gate_nets if gate_x[other] < x_exit
+                           and min(gate_spans[other]) < exit_y < max(gate_spans[other])]
+            else:
+                x_exit = strips[0] + drain_offset[what]
+                exit_y, layer_name, net = y0 + 0.8, "Metal2", devices[what][2][1]
+                crossed = [other for other in column_drains if drain_offset[other] < drain_offset[what]
+                           and min(drain_spans[other]) < exit_y < max(drain_spans[other])]
+            assert not crossed, f"{name}: the exit of {what} crosses {crossed}"
+            hwire(cell, layer_name, -0.5, x_exit, exit_y)
+            pins.add(net, layer_name, -0.5, exit_y)
 
-    return cell, pins, height, strips[-1]
+    # gate lines, rail and columns
+    for net, ys in gate_spans.items():
+        vwire(cell, "Metal1", gate_x[net], min(ys), max(ys))
+    vwire(cell, "Metal2", strips[-1], slots[0] + 1.3, slots[-1] + 1.3)
+    for label, offset in node_offset.items():
+        ys = members[label]
+        for x in strips[1:-1]:
+            vwire(cell, "Metal2", x + offset, ys[0] + w / 2, ys[-1] + w / 2)
+    for label, offset in drain_offset.items():
+        vwire(cell, "Metal2", strips[0] + offset, min(drain_spans[label]), max(drain_spans[label]))
+
+    return cell, pins, height, strips[-1], fingers
 
 
-def clamp_array(name, size, nets):
+def clamp_array(name, size, nets, gate):
     """One short two-gate NMOS a row, drain to the channel on Metal1, source on the rail.
 
     The gates' contacts sit right of the rail strip, because on a 0.13 um gate a contact over the
@@ -258,114 +323,154 @@ def clamp_array(name, size, nets):
     exit_y = last + 0.8
     vwire(cell, "Metal1", gate_x, first + w + 0.26, exit_y)
     hwire(cell, "Metal1", -0.5, gate_x, exit_y)
-    pins.add("gate", "Metal1", -0.5, exit_y)
+    pins.add(gate, "Metal1", -0.5, exit_y)
     top_tie = exit_y + 0.8
     for y_tie in (0.0, top_tie):
         tie(cell, "nmos", -0.2, strips[-1] + 0.15, y_tie + 0.3)
         via(cell, "Metal1", "Metal2", strips[-1], y_tie + 0.8)
     vwire(cell, "Metal2", strips[-1], 0.8, top_tie + 0.8)
-    return cell, pins, top_tie + 1.6, strips[-1]
+    return cell, pins, top_tie + 1.6, strips[-1], []
 
 
-def place_array(built, y, nets):
+def place_array(built, y):
     """Mirror an array so that its drains face the channel and its rail lies on the spine."""
-    cell, pins, height, rail = built
-    trans = db.DTrans(2, True, db.DVector(SPINE_X + rail, y))
+    cell, pins, height, rail, fingers = built
+    return place_cell(cell, pins, height, fingers, db.DTrans(2, True, db.DVector(SPINE_X + rail, y)))
+
+
+def place_group(built, y):
+    cell, pins, height, fingers = built
+    return place_cell(cell, pins, height, fingers, db.DTrans(db.DVector(SPINE_X, y)))
+
+
+def place_cell(cell, pins, height, fingers, trans):
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    moved = Pins()
-    for net, points in pins.moved(trans).points.items():
-        for point in points:
-            moved.add(nets.get(net, net), *point)
-    return moved, height
+    for member, local, device, gate in fingers:
+        placed.append((member, trans * local, device, gate))
+    return pins.moved(trans), height
 
 
 # INPUT DOUBLET
 def doublet(name, nets, size_big, size_small):
-    """Two rows of five unit fingers: the four-finger devices about the centre, the single
-    fingers in the middle column, one above the other."""
-    assert size_big["w"] == size_small["w"] and size_big["l"] == size_small["l"]
+    """Four rows of five half-width fingers. The single-finger devices take the middle column,
+    one in the outer rows and one in the inner rows, and the four-finger devices the rest in a
+    checkerboard, so that all four devices share one centroid."""
+    assert all(size_big[k] == size_small[k] for k in ("w", "l", "split"))
     cell = layout.create_cell(name)
-    w, l = size_big["w"], size_big["l"]
+    w, big_rows = drawn(size_big)
+    small_rows = drawn(size_small)[1]
+    l = size_big["l"]
     unit = pcell("pmos", w=um(w), l=um(l), ng=1)
     pitch = l + 2.0
-    # device: (drain, gate, source)
+    # device: (member, drain, gate, source)
     devices = {
-        "P1": ("pdp", nets["inp"], nets["tail1"]), "N1": ("pdn", nets["inn"], nets["tail1"]),
-        "P2": ("pdp", nets["inp"], nets["tail2"]), "N2": ("pdn", nets["inn"], nets["tail2"]),
+        "P1": (nets["p1"], "pdp", nets["inp"], nets["tail1"]),
+        "N1": (nets["n1"], "pdn", nets["inn"], nets["tail1"]),
+        "P2": (nets["p2"], "pdp", nets["inp"], nets["tail2"]),
+        "N2": (nets["n2"], "pdn", nets["inn"], nets["tail2"]),
     }
-    pattern = [["P1", "N2", "N1", "N2", "P1"], ["N2", "P1", "P2", "P1", "N2"]]
-    assert sum(r.count("P1") for r in pattern) == size_big["fingers"]
-    assert sum(r.count("P2") for r in pattern) == size_small["fingers"]
-    row_y = [3.0, 3.0 + w + 3.4]
+    pattern = [["P1", "N2", "N1", "N2", "P1"], ["N2", "P1", "P2", "P1", "N2"],
+               ["N2", "P1", "P2", "P1", "N2"], ["P1", "N2", "N1", "N2", "P1"]]
+    counts = {name: sum(r.count(name) for r in pattern) for name in devices}
+    assert counts["P1"] == counts["N2"] == big_rows and counts["N1"] == counts["P2"] == small_rows
+
+    # Gates of rows 0 and 2 face down, of rows 1 and 3 up, so rows 1 and 2 share their tracks.
+    tie_gap, track_gap = 3.4, 3.5
+    row_y = [3.0]
+    for gap in (tie_gap, track_gap, tie_gap):
+        row_y.append(row_y[-1] + w + gap)
     tracks = [nets["tail1"], nets["tail2"], "pdp", "pdn"]
     gate_tracks = [nets["inp"], nets["inn"]]
-    pins = Pins()
     x_first = 2.0
+    x_last = x_first + 4 * pitch + l + 0.68
+    bands = [row_y[0] - 1.34, row_y[1] + w + 1.35, row_y[3] + w + 1.34]
+    band_sign = [-1, 1, 1]
+    pins, fingers = Pins(), []
+
     for r, (names, y0) in enumerate(zip(pattern, row_y)):
-        below = r == 0
-        for j, device in enumerate(names):
+        below = r % 2 == 0
+        band = [0, 1, 1, 2][r]
+        for j, label in enumerate(names):
             x0 = x_first + j * pitch
-            drain, gate, source = devices[device]
+            member, drain, gate, source = devices[label]
             place(cell, unit, x0, y0)
+            fingers.append((member, db.DTrans(db.DVector(x0, y0)), unit, None))
             for strip_x, net in ((x0 + 0.15, source), (x0 + l + 0.53, drain)):
-                via(cell, "Metal1", "Metal2", strip_x, y0 + 1.0 + 2.0 * tracks.index(net))
+                via(cell, "Metal1", "Metal2", strip_x, y0 + 0.6 + 1.25 * tracks.index(net))
             gate_x = x0 + 0.34 + l / 2
             edge = y0 - 0.1 if below else y0 + w + 0.1
             contact_y = y0 - 0.34 if below else y0 + w + 0.34
             box(cell, "GatPoly", x0 + 0.34, edge, x0 + 0.34 + l, contact_y + (-0.18 if below else 0.18))
             poly_contact(cell, gate_x, contact_y)
-            track_y = contact_y + (-1.0 - 0.8 * gate_tracks.index(gate)) * (1 if below else -1)
+            track_y = bands[band] + band_sign[band] * 0.8 * gate_tracks.index(gate)
             vwire(cell, "Metal1", gate_x, contact_y, track_y)
             via(cell, "Metal1", "Metal2", gate_x, track_y)
-        x_last = x_first + 4 * pitch + l + 0.68
         for k, net in enumerate(tracks):
-            hwire(cell, "Metal2", x_first, x_last, y0 + 1.0 + 2.0 * k)
-            pins.add(net, "Metal2", x_last, y0 + 1.0 + 2.0 * k)
+            hwire(cell, "Metal2", x_first, x_last, y0 + 0.6 + 1.25 * k)
+            pins.add(net, "Metal2", x_last, y0 + 0.6 + 1.25 * k)
+    for band, sign in zip(bands, band_sign):
         for k, net in enumerate(gate_tracks):
-            y_track = (y0 - 0.34 - 1.0 - 0.8 * k) if below else (y0 + w + 0.34 + 1.0 + 0.8 * k)
-            hwire(cell, "Metal2", x_first, x_last, y_track)
-            pins.add(net, "Metal2", x_last, y_track)
-    height = row_y[1] + w + 3.0
-    well_tie(cell, height, [(x_first + 1.0, x_last, row_y[0] + w + 1.2)])
-    return cell, pins, height
+            hwire(cell, "Metal2", x_first, x_last, band + sign * 0.8 * k)
+            pins.add(net, "Metal2", x_last, band + sign * 0.8 * k)
+
+    height = row_y[3] + w + 3.0
+    ties = [(x_first + 1.0, x_last, row_y[r] + w + 1.2) for r in (0, 2)]
+    well_tie(cell, height, ties)
+    return cell, pins, height, fingers
 
 
 # CMFB PAIRS
 def cmfb_pairs(size):
-    """xmc1, xmc2, xmc4 and xmc3 as one four-gate PCell: sense, ct1, vss, ct2, sense."""
+    """Two rows of one four-gate PCell of half-width fingers, the second the mirror of the
+    first: xmc1, xmc2, xmc4, xmc3 below and xmc3, xmc4, xmc2, xmc1 above."""
     cell = layout.create_cell("cmfb_pairs")
-    w, l = size["w"], size["l"]
+    w = drawn(size)[0]
+    l = size["l"]
+    assert drawn(size)[1] == 2
     device = pcell("pmos", w=um(4 * w), l=um(l), ng=4)
-    x0, y0 = 2.0, 3.5
-    place(cell, device, x0, y0)
     pitch = l + 0.38
+    x0 = 2.0
+    row_y = [3.5, 3.5 + w + 3.4]
     strips = [x0 + 0.15 + k * pitch for k in range(5)]
-    tracks = ["sense", "ct1", "ct2"]
-    pins = Pins()
-    for x, net in zip(strips, ["sense", "ct1", "vss", "ct2", "sense"]):
-        if net == "vss":
-            via(cell, "Metal1", "Metal5", x, y0 + w - 1.0)
-        else:
-            via(cell, "Metal1", "Metal2", x, y0 + 1.0 + 2.0 * tracks.index(net))
     right = strips[-1] + 0.5
-    for k, net in enumerate(tracks):
-        hwire(cell, "Metal2", strips[0], right, y0 + 1.0 + 2.0 * k)
-        pins.add(net, "Metal2", right, y0 + 1.0 + 2.0 * k)
+    layouts = [
+        (["sense", "ct1", "vss", "ct2", "sense"],
+         [("xmc1", "outp"), ("xmc2", "vcm"), ("xmc4", "vcm"), ("xmc3", "outn")]),
+        (["sense", "ct2", "vss", "ct1", "sense"],
+         [("xmc3", "outn"), ("xmc4", "vcm"), ("xmc2", "vcm"), ("xmc1", "outp")]),
+    ]
+    tracks = ["sense", "ct1", "ct2"]
     gate_tracks = ["outp", "vcm", "outn"]
-    for k, net in enumerate(["outp", "vcm", "vcm", "outn"]):
-        gx = x0 + 0.34 + k * pitch + l / 2
-        box(cell, "GatPoly", gx - l / 2, y0 - 0.1, gx + l / 2, y0 - 0.52)
-        poly_contact(cell, gx, y0 - 0.34)
-        track_y = y0 - 1.34 - 0.8 * gate_tracks.index(net)
-        vwire(cell, "Metal1", gx, y0 - 0.34, track_y)
-        via(cell, "Metal1", "Metal2", gx, track_y)
-    for k, net in enumerate(gate_tracks):
-        track_y = y0 - 1.34 - 0.8 * k
-        hwire(cell, "Metal2", strips[0], right, track_y)
-        pins.add(net, "Metal2", right, track_y)
-    height = y0 + w + 3.0
-    well_tie(cell, height, [(x0 + 1.0, right, y0 + w + 1.2)])
-    return cell, pins, height
+    pins, fingers = Pins(), []
+    for r, (y0, (strip_nets, gates)) in enumerate(zip(row_y, layouts)):
+        below = r == 0
+        place(cell, device, x0, y0)
+        for x, net in zip(strips, strip_nets):
+            if net == "vss":
+                via(cell, "Metal1", "Metal5", x, y0 + w - 0.5)
+            else:
+                via(cell, "Metal1", "Metal2", x, y0 + 0.5 + 1.0 * tracks.index(net))
+        for k, net in enumerate(tracks):
+            hwire(cell, "Metal2", strips[0], right, y0 + 0.5 + 1.0 * k)
+            pins.add(net, "Metal2", right, y0 + 0.5 + 1.0 * k)
+        contact_y = y0 - 0.34 if below else y0 + w + 0.34
+        sign = -1 if below else 1
+        for k, (member, net) in enumerate(gates):
+            fingers.append((member, db.DTrans(db.DVector(x0, y0)), device, k))
+            gx = x0 + 0.34 + k * pitch + l / 2
+            edge = y0 - 0.1 if below else y0 + w + 0.1
+            box(cell, "GatPoly", gx - l / 2, edge, gx + l / 2, contact_y + 0.18 * sign)
+            poly_contact(cell, gx, contact_y)
+            track_y = contact_y + sign * (1.0 + 0.8 * gate_tracks.index(net))
+            vwire(cell, "Metal1", gx, contact_y, track_y)
+            via(cell, "Metal1", "Metal2", gx, track_y)
+        for k, net in enumerate(gate_tracks):
+            track_y = contact_y + sign * (1.0 + 0.8 * k)
+            hwire(cell, "Metal2", strips[0], right, track_y)
+            pins.add(net, "Metal2", right, track_y)
+    height = row_y[1] + w + 3.0
+    well_tie(cell, height, [(x0 + 1.0, right, row_y[0] + w + 1.2)])
+    return cell, pins, height, fingers
 
 
 # CASCODES
@@ -389,36 +494,32 @@ def cascodes(size):
         via(cell, "Metal1", "Metal5", gx, y0 - 0.34)
     height = 2.0 + 2 * (w + 3.0)
     well_tie(cell, height)
-    return cell, pins, height
-
-
-def place_group(built, y):
-    cell, pins, height = built
-    trans = db.DTrans(db.DVector(SPINE_X, y))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return pins.moved(trans), height
+    return cell, pins, height, []
 
 
 # PLACEMENT
 # Bottom to top: the NMOS arrays, then the PMOS groups in one well.
 s = SIZES
 for a, b in (("divider", "sink"), ("source", "cmfb_diode"), ("sense_diode", "sense_mirror"),
-             ("subtract", "subtract_diode")):
-    assert all(s[a][k] == s[b][k] for k in ("w", "l", "series")), (a, b)
-assert s["tail"]["fingers"] == 1 and s["sink"]["fingers"] == 1 and s["source"]["fingers"] == 1
+             ("subtract", "subtract_diode"), ("pair_big", "pair_small")):
+    assert all(s[a].get(k) == s[b].get(k) for k in ("w", "l", "series", "split")), (a, b)
+placed = []   # (member, transformation to the top cell, device cell, gate index or None)
 
 
-def divider_rows(sink_net):
-    fingers = s["divider"]["fingers"]
-    low = fingers // 2
-    return (["tie", "dummy"] + ["div"] * low + [("single", sink_net), "div", ("tie", ["gate"])]
-            + ["div"] * (fingers - low - 1) + ["dummy", "tie"])
+def row_size(name):
+    width, _ = drawn(s[name])
+    return dict(w=width, l=s[name]["l"], series=s[name]["series"])
 
 
-def subtract_rows():
-    return (["tie", "dummy"] + ["up"] * s["subtract"]["fingers"] + [("tie", ["gate", "up"])]
-            + ["diode"] * s["subtract_diode"]["fingers"] + [("tie", ["down"])]
-            + ["down"] * s["subtract"]["fingers"] + ["dummy", "tie"])
+def count_rows(rows, devices):
+    """Check that every device has its drawn number of rows."""
+    for label, (member, _, _, size_name) in devices.items():
+        assert rows.count(label) == drawn(s[size_name])[1], (member, rows.count(label))
+    return {label: spec[:3] for label, spec in devices.items()}
+
+
+def mirrored(lower, middle):
+    return lower + [middle] + lower[::-1]
 
 
 groups = []
@@ -436,61 +537,91 @@ def add(moved_height):
     y += height + GAP
 
 
+# Both dividers and their sinks in one array, rows alternating, the sinks at the centre.
+# Every device is symmetric about the centre tie, so all four share one centroid.
+divider_lower = ["dp", "dn"] * 5 + ["dp", "tie"] + ["dn"] + ["dp", "dn"] * 4 + ["sp", "sn"]
+divider_rows = (["tie", "dummy", ("tie", ["mirp"])] + mirrored(divider_lower, "tie")
+                + [("tie", ["mirn"]), "dummy", "tie"])
+divider_devices = count_rows(divider_rows, {
+    "dp": ("xmdp", "mirp", "diode", "divider"), "dn": ("xmdn", "mirn", "diode", "divider"),
+    "sp": ("xmsp", "mirp", "outp", "sink"), "sn": ("xmsn", "mirn", "outn", "sink")})
+
+# xmup and xmun alternate about the centre tie. With five rows each neither can be symmetric,
+# so each has three rows on one side placed to balance its two on the other, which leaves
+# 0.12 um between their centroids from the shorter centre slot.
+subtract_rows = (["tie", "dummy", ("tie", ["up"])]
+                 + ["diode", "down", "up", "diode", "up", "down", "up", ("tie", ["vsub"]),
+                    "down", "down", "up", "diode", "down", "up", "diode"]
+                 + [("tie", ["down"]), "dummy", "tie"])
+subtract_devices = count_rows(subtract_rows, {
+    "up": ("xmup", "vsub", ("column", "pdp"), "subtract"),
+    "down": ("xmun", "vsub", ("column", "pdn"), "subtract"),
+    "diode": ("xmud", "vsub", "diode", "subtract_diode")})
+
 nmos_bottom = y
-add(place_array(stack_array("divider_n", "nmos", s["divider"], divider_rows("outn"),
-                            {"div": "diode"}), y, {"gate": "mirn", "outn": "outn"}))
-add(place_array(stack_array("subtract", "nmos", s["subtract"], subtract_rows(),
-                            {"up": "exit", "diode": "diode", "down": "exit"}), y,
-                {"gate": "vsub", "up": "pdp", "down": "pdn"}))
-add(place_array(stack_array("divider_p", "nmos", s["divider"], divider_rows("outp"),
-                            {"div": "diode"}), y, {"gate": "mirp", "outp": "outp"}))
-sense_rows = ["tie", "dummy", "main", ("single", "cmfb"), "main", ("tie", ["gate"])]
-sense_rows += ["main"] * (s["sense_diode"]["fingers"] - 2) + ["dummy", "tie"]
-add(place_array(stack_array("sense_mirror", "nmos", s["sense_diode"], sense_rows,
-                            {"main": "diode"}), y, {"gate": "sense"}))
+add(place_array(stack_array("dividers", "nmos", row_size("divider"), divider_rows,
+                            divider_devices), y))
+add(place_array(stack_array("subtract", "nmos", row_size("subtract"), subtract_rows,
+                            subtract_devices), y))
+sense_rows = ["tie", "dummy", "diode", "mirror", "diode", ("tie", ["sense"]), "diode", "dummy", "tie"]
+sense_devices = count_rows(sense_rows, {
+    "diode": ("xmcd", "sense", "diode", "sense_diode"),
+    "mirror": ("xmcm", "sense", "cmfb", "sense_mirror")})
+add(place_array(stack_array("sense_mirror", "nmos", row_size("sense_diode"), sense_rows,
+                            sense_devices), y))
 clamped = ["taila1", "taila2", "tailb1", "tailb2", "ct1", "ct2", "pdp", "pdn", "mirp", "mirn",
            "vsub", "sense"]
-add(place_array(clamp_array("clamps", s["clamp"], clamped), y, {"gate": "pd"}))
+add(place_array(clamp_array("clamps", s["clamp"], clamped, "pd"), y))
 nmos_top = y - GAP
 
 y += 2.0
 pmos_bottom = y
 add(place_group(cascodes(s["cascode"]), y))
-# Well ties every three rows, since 8 um rows put the middle ones over 20 um from the edges (LU.a).
-source_rows = ["tie", "dummy", "main", "tie", ("single", "outp"), "main", "main", ("tie", ["gate"]),
-               "main", ("single", "outn"), "tie", "main", "dummy", "tie"]
-assert source_rows.count("main") == s["cmfb_diode"]["fingers"]
-add(place_array(stack_array("sources", "pmos", s["source"], source_rows, {"main": "diode"}), y,
-                {"gate": "cmfb"}))
+# Well ties every four rows at most, so that no P+ lies over 20 um from one (LU.a).
+source_lower = ["diode"] * 4 + ["tie", "diode", "p", "n"]
+source_rows = ["tie", "dummy"] + mirrored(source_lower, ("tie", ["cmfb"])) + ["dummy", "tie"]
+source_devices = count_rows(source_rows, {
+    "diode": ("xmcp", "cmfb", "diode", "cmfb_diode"),
+    "p": ("xmop", "cmfb", "outp", "source"), "n": ("xmon", "cmfb", "outn", "source")})
+add(place_array(stack_array("sources", "pmos", row_size("source"), source_rows, source_devices), y))
 add(place_group(cmfb_pairs(s["cmfb_pair"]), y))
-tail_rows = ["tie", "dummy", ("single", "ct1"), ("single", "taila1"), ("single", "taila2"),
-             ("tie", ["gate"]), ("single", "vsub"), ("single", "tailb1"), ("single", "tailb2"),
-             ("single", "ct2"), "dummy", "tie"]
-add(place_array(stack_array("tails", "pmos", s["tail"], tail_rows, {}), y, {"gate": "vbp"}))
+tail_lower = ["ct1", "ta1", "tb1", "ur", "ta2", "tb2", "ct2"]
+tail_rows = ["tie", "dummy"] + mirrored(tail_lower, ("tie", ["vbp"])) + ["dummy", "tie"]
+tail_devices = count_rows(tail_rows, {
+    "ta1": ("xmta1", "vbp", "taila1", "tail"), "ta2": ("xmta2", "vbp", "taila2", "tail"),
+    "tb1": ("xmtb1", "vbp", "tailb1", "tail"), "tb2": ("xmtb2", "vbp", "tailb2", "tail"),
+    "ct1": ("xmct1", "vbp", "ct1", "tail"), "ct2": ("xmct2", "vbp", "ct2", "tail"),
+    "ur": ("xmur", "vbp", "vsub", "tail")})
+add(place_array(stack_array("tails", "pmos", row_size("tail"), tail_rows, tail_devices), y))
 add(place_group(doublet("doublet_b", {"inp": "inbp", "inn": "inbn", "tail1": "tailb1",
-                                      "tail2": "tailb2"}, s["pair_big"], s["pair_small"]), y))
+                                      "tail2": "tailb2", "p1": "xmb1p", "n1": "xmb1n",
+                                      "p2": "xmb2p", "n2": "xmb2n"},
+                        s["pair_big"], s["pair_small"]), y))
 add(place_group(doublet("doublet_a", {"inp": "inap", "inn": "inan", "tail1": "taila1",
-                                      "tail2": "taila2"}, s["pair_big"], s["pair_small"]), y))
+                                      "tail2": "taila2", "p1": "xma1p", "n1": "xma1n",
+                                      "p2": "xma2p", "n2": "xma2n"},
+                        s["pair_big"], s["pair_small"]), y))
 pmos_top = y - GAP
 box(top, "NWell", SPINE_X - 1.5, pmos_bottom - 1.0, CHANNEL_X - 2.0, pmos_top + 1.0)
 
 # CAPACITORS
-# One column of plates over the circuit in the order p n n p p n ..., centred on it, with
-# their bottom plates in one Metal5 sheet on vss.
-side, count = s["plate"]["side"], s["plate"]["count"]
-plate = pcell("cmim", w=um(side), l=um(side))
-plate_pitch = side + 2.0
-cap_bottom = (nmos_bottom + pmos_top) / 2 - count * plate_pitch
-box(top, "Metal5", 0.0, cap_bottom, side + 1.2, cap_bottom + 2 * count * plate_pitch)
-order = []
-for k in range(count):
-    order += ["outp", "outn"] if k % 2 == 0 else ["outn", "outp"]
+# One column of plates over the circuit in the order p n n p n p p n, whose two sides share a
+# centroid, centred on the circuit, with their bottom plates in one Metal5 sheet on vss.
+plate_w, plate_l, count = s["plate"]["w"], s["plate"]["l"], s["plate"]["count"]
+plate = pcell("cmim", w=um(plate_w), l=um(plate_l))
+plate_pitch = plate_l + 2.0
+order = ["outp", "outn", "outn", "outp", "outn", "outp", "outp", "outn"]
+assert len(order) == 2 * count and order.count("outp") == count
+cap_bottom = round((nmos_bottom + pmos_top) / 2 - count * plate_pitch, 2)
+box(top, "Metal5", 0.0, cap_bottom, plate_w + 1.2, cap_bottom + 2 * count * plate_pitch)
 rails = {}
 for k, net in enumerate(order):
     y0 = cap_bottom + k * plate_pitch
     place(top, plate, 0.6, y0 + 0.6)
-    box(top, "TopMetal1", side - 1.0, y0 + side / 3, TOP_RAIL[0], y0 + 2 * side / 3)
-    rails.setdefault(net, []).append((y0 + 2.0, y0 + plate_pitch - 2.0))
+    placed.append((net, db.DTrans(db.DVector(0.6, y0 + 0.6)), plate, None))
+    box(top, "TopMetal1", plate_w - 1.0, round(y0 + plate_l / 3, 2), TOP_RAIL[0],
+        round(y0 + 2 * plate_l / 3, 2))
+    rails.setdefault(net, []).append((round(y0 + 2.0, 2), round(y0 + plate_pitch - 2.0, 2)))
 for net, spans in rails.items():
     for y0, y1 in spans:
         box(top, "TopMetal1", TOP_RAIL[0], y0, TOP_RAIL[1], y1)
@@ -535,4 +666,57 @@ for net in PORTS:
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
 bbox = top.dbbox()
-print(f"wrote {OUT.relative_to(ROOT)}: {bbox.width():.1f} x {bbox.height():.1f} um")
+print(f"wrote {OUT.relative_to(ROOT)}")
+
+# MATCHING REPORT
+# Centroids of the gate areas (GatPoly over Activ) and plate areas of each placed device.
+TARGET = 0.5
+pieces = {}
+for member, trans, device, gate in placed:
+    if member in ("outp", "outn"):
+        shapes = db.Region(device.begin_shapes_rec(layer("MIM")))
+    else:
+        shapes = (db.Region(device.begin_shapes_rec(layer("GatPoly")))
+                  & db.Region(device.begin_shapes_rec(layer("Activ"))))
+    polygons = sorted(shapes.each(), key=lambda polygon: polygon.bbox().center().x)
+    if gate is not None:
+        polygons = [polygons[gate]]
+    to_top = db.DCplxTrans(trans).to_itrans(layout.dbu)
+    for polygon in polygons:
+        moved = polygon.transformed(to_top)
+        centre = moved.bbox().center()
+        pieces.setdefault(member, []).append(
+            (moved.area() * layout.dbu ** 2, centre.x * layout.dbu, centre.y * layout.dbu))
+
+MATCHED = [
+    ("doublet A xma1p/xma1n", ["xma1p"], ["xma1n"]),
+    ("doublet A xma2p/xma2n", ["xma2p"], ["xma2n"]),
+    ("doublet B xmb1p/xmb1n", ["xmb1p"], ["xmb1n"]),
+    ("doublet B xmb2p/xmb2n", ["xmb2p"], ["xmb2n"]),
+    ("doublet tails xmta1/xmta2/xmtb1/xmtb2", ["xmta1"], ["xmta2"], ["xmtb1"], ["xmtb2"]),
+    ("subtraction xmup/xmun", ["xmup"], ["xmun"]),
+    ("dividers xmdp/xmdn", ["xmdp"], ["xmdn"]),
+    ("sinks xmsp/xmsn", ["xmsp"], ["xmsn"]),
+    ("sources xmop/xmon", ["xmop"], ["xmon"]),
+    ("CMFB tails xmct1/xmct2", ["xmct1"], ["xmct2"]),
+    ("CMFB pairs xmc1+xmc2/xmc3+xmc4", ["xmc1", "xmc2"], ["xmc3", "xmc4"]),
+    ("CMFB inputs xmc1/xmc3", ["xmc1"], ["xmc3"]),
+    ("plates outp/outn", ["outp"], ["outn"]),
+]
+over = []
+for label, *members in MATCHED:
+    dx, dy = spread({"+".join(names): [piece for name in names for piece in pieces.get(name, [])]
+                     for names in members})
+    verdict = "ok" if max(dx, dy) <= TARGET else f"OVER the {TARGET} um target"
+    if max(dx, dy) > TARGET:
+        over.append(label)
+    print(f"centroid offset  {label:<40} dx {dx:6.3f} um  dy {dy:6.3f} um  {verdict}")
+
+gates = (db.Region(top.begin_shapes_rec(layer("GatPoly")))
+         & db.Region(top.begin_shapes_rec(layer("Activ"))))
+labels = [shape.text.string for name in ("Metal2.text", "Metal3.text")
+          for shape in top.shapes(layer(name)).each() if shape.is_text()]
+print(f"cell {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():,.0f} um2, "
+      f"{gates.count()} MOS fingers drawn, {len(labels)} ports")
+if over:
+    print(f"over target: {', '.join(over)}")
