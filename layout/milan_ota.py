@@ -18,11 +18,11 @@ OUT = ROOT / "build" / "gds" / "milan_ota.gds"
 # SIZES
 # Finger width and length in um, devices in series, parallel fingers. A stack is one PCell
 # with `series` gates on shared diffusion; its fingers are rows joined by Metal2 columns.
-# A finger of `split` 2 is drawn as two rows of half its width, so that single-finger devices
-# can be placed about a common centroid. Matched devices are split alike to keep their ratio.
+# A finger of `split` 2 is drawn as two fingers of half its width, so that a single-finger
+# device can share a centroid with its partner. Devices matched to it are split alike.
 SIZES = {
-    "tail": dict(w=4, l=10, series=4, fingers=1, split=2),         # xmta*, xmtb*, xmct*, xmur
-    "pair_big": dict(w=10, l=10, series=1, fingers=4, split=2),    # xma1p, xma2n, xmb1p, xmb2n
+    "tail": dict(w=4, l=10, series=4, fingers=1),                  # xmta*, xmtb*, xmct*, xmur
+    "pair_big": dict(w=10, l=10, series=1, fingers=4),             # xma1p, xma2n, xmb1p, xmb2n
     "pair_small": dict(w=10, l=10, series=1, fingers=1, split=2),  # xma1n, xma2p, xmb1n, xmb2p
     "subtract_diode": dict(w=2, l=10, series=8, fingers=4),        # xmud
     "subtract": dict(w=2, l=10, series=8, fingers=5),              # xmup, xmun
@@ -35,7 +35,7 @@ SIZES = {
     "sense_diode": dict(w=1, l=10, series=1, fingers=3),           # xmcd
     "sense_mirror": dict(w=1, l=10, series=1, fingers=1),          # xmcm
     "clamp": dict(w=0.3, l=0.13, series=2, fingers=1),             # xmz*, power-down clamps
-    "plate": dict(w=66.48, l=62.6, count=4),                       # cap_cmim, per output
+    "plate": dict(w=68.34, l=60.9, count=4),                       # cap_cmim, per output
 }
 # 25 pF a side, as three plates of 74.49 um square in the schematic
 assert abs(SIZES["plate"]["count"] * SIZES["plate"]["w"] * SIZES["plate"]["l"]
@@ -294,6 +294,80 @@ def stack_array(name, kind, size, rows, devices):
     return cell, pins, height, strips[-1], fingers
 
 
+# TAIL ARRAY
+def tail_array(name, size, order, nets):
+    """The vbp stacks, each cut into a drain half and a source half of series devices.
+
+    Drain halves form the left column, bottom to top in `order`, and source halves the right
+    column in the reverse order, so that every stack is centred on the array. Each stack's middle
+    node crosses the gap between the columns on a Metal2 column of its own. Fingers keep the
+    width of the vbp diode in the bias, because narrower ones carried about 9% less current.
+    """
+    cell = layout.create_cell(name)
+    w, l, series = size["w"], size["l"], size["series"]
+    assert size["fingers"] == 1 and series % 2 == 0
+    half = series // 2
+    pitch = l + 0.38
+    strips = [0.15 + k * pitch for k in range(half + 1)]
+    gap = [strips[-1] + 1.0 + k * COLUMN_STEP for k in range(len(order))]
+    x_right = gap[-1] + 1.0
+    rail = x_right + strips[-1]
+    right = x_right + half * pitch + 0.3
+    gate_x = 0.34 + l / 2
+    device = pcell("pmos", w=um(w * half), l=um(l), ng=half)
+    pins, fingers = Pins(), []
+
+    count = len(order)
+    lower = (count - 1) // 2
+    rows = ["tie", "dummy"] + list(range(lower // 2 + 1)) + ["tie"]
+    rows += list(range(lower // 2 + 1, count - lower // 2 - 1))
+    rows += [("tie", "vbp")] + list(range(count - lower // 2 - 1, count)) + ["dummy", "tie"]
+    assert [row for row in rows if isinstance(row, int)] == list(range(count))
+    slots, y = [], 0.0
+    for row in rows:
+        slots.append(y)
+        y += w + 1.2 if row == "dummy" or isinstance(row, int) else 2.6
+    height = y
+    device_y = {row: y0 for row, y0 in zip(rows, slots) if isinstance(row, int)}
+
+    for row, y0 in zip(rows, slots):
+        if not (row == "dummy" or isinstance(row, int)):
+            tie(cell, "pmos", gate_x + 1.0, right + 0.5, y0 + 0.8)
+            via(cell, "Metal1", "Metal2", rail, y0 + 1.3)
+            if isinstance(row, tuple):
+                hwire(cell, "Metal1", -0.5, gate_x, y0 + 1.6)
+                pins.add(nets[row[1]], "Metal1", -0.5, y0 + 1.6)
+            continue
+        for x0 in (0.0, x_right):
+            place(cell, device, x0, y0)
+        box(cell, "GatPoly", 0.34, y0 + w + 0.10, rail - 0.11, y0 + w + 0.42)
+        poly_contact(cell, gate_x, y0 + w + 0.26)
+        via(cell, "Metal1", "Metal2", rail, y0 + w / 2)
+        if row == "dummy":
+            hwire(cell, "Metal1", strips[0], rail, y0 + w / 2)
+            vwire(cell, "Metal1", gate_x, y0 + w / 2, y0 + w + 0.26)
+            continue
+
+        # drain half of order[row], source half of its mirror
+        drain_side, source_side = order[row], order[count - 1 - row]
+        fingers.append((drain_side, db.DTrans(db.DVector(0, y0)), device, None))
+        fingers.append((source_side, db.DTrans(db.DVector(x_right, y0)), device, None))
+        hwire(cell, "Metal1", -0.5, strips[0], y0 + w / 2)
+        pins.add(nets[drain_side], "Metal1", -0.5, y0 + w / 2)
+        hwire(cell, "Metal1", strips[-1], gap[row], y0 + 1.0)
+        via(cell, "Metal1", "Metal2", gap[row], y0 + 1.0)
+        hwire(cell, "Metal1", gap[count - 1 - row], x_right + strips[0], y0 + w - 1.0)
+        via(cell, "Metal1", "Metal2", gap[count - 1 - row], y0 + w - 1.0)
+
+    for row in range(count):
+        ys = [device_y[row] + 1.0, device_y[count - 1 - row] + w - 1.0]
+        vwire(cell, "Metal2", gap[row], min(ys), max(ys))
+    first, last = min(device_y.values()), max(device_y.values())
+    vwire(cell, "Metal1", gate_x, first + w + 0.26, last + w + 0.26)
+    vwire(cell, "Metal2", rail, slots[0] + 1.3, slots[-1] + 1.3)
+    return cell, pins, height, rail, fingers
+
+
 def clamp_array(name, size, nets, gate):
     """One short two-gate NMOS a row, drain to the channel on Metal1, source on the rail.
 
@@ -352,15 +426,14 @@ def place_cell(cell, pins, height, fingers, trans):
 
 # INPUT DOUBLET
 def doublet(name, nets, size_big, size_small):
-    """Four rows of five half-width fingers. The single-finger devices take the middle column,
-    one in the outer rows and one in the inner rows, and the four-finger devices the rest in a
-    checkerboard, so that all four devices share one centroid."""
-    assert all(size_big[k] == size_small[k] for k in ("w", "l", "split"))
+    """Two rows of unit fingers: the four-finger devices about the centre, and the single-finger
+    devices as half-width fingers side by side in the middle, crossed between the rows, so that
+    all four devices share one centroid."""
+    assert size_big["w"] == size_small["w"] and size_big["l"] == size_small["l"]
     cell = layout.create_cell(name)
-    w, big_rows = drawn(size_big)
-    small_rows = drawn(size_small)[1]
-    l = size_big["l"]
-    unit = pcell("pmos", w=um(w), l=um(l), ng=1)
+    w, l = size_big["w"], size_big["l"]
+    half, small_rows = drawn(size_small)
+    units = {w: pcell("pmos", w=um(w), l=um(l), ng=1), half: pcell("pmos", w=um(half), l=um(l), ng=1)}
     pitch = l + 2.0
     # device: (member, drain, gate, source)
     devices = {
@@ -369,53 +442,47 @@ def doublet(name, nets, size_big, size_small):
         "P2": (nets["p2"], "pdp", nets["inp"], nets["tail2"]),
         "N2": (nets["n2"], "pdn", nets["inn"], nets["tail2"]),
     }
-    pattern = [["P1", "N2", "N1", "N2", "P1"], ["N2", "P1", "P2", "P1", "N2"],
-               ["N2", "P1", "P2", "P1", "N2"], ["P1", "N2", "N1", "N2", "P1"]]
-    counts = {name: sum(r.count(name) for r in pattern) for name in devices}
-    assert counts["P1"] == counts["N2"] == big_rows and counts["N1"] == counts["P2"] == small_rows
-
-    # Gates of rows 0 and 2 face down, of rows 1 and 3 up, so rows 1 and 2 share their tracks.
-    tie_gap, track_gap = 3.4, 3.5
-    row_y = [3.0]
-    for gap in (tie_gap, track_gap, tie_gap):
-        row_y.append(row_y[-1] + w + gap)
+    pattern = [["P1", "N2", "N1", "P2", "N2", "P1"], ["N2", "P1", "P2", "N1", "P1", "N2"]]
+    counts = {label: sum(r.count(label) for r in pattern) for label in devices}
+    assert counts["P1"] == counts["N2"] == drawn(size_big)[1]
+    assert counts["N1"] == counts["P2"] == small_rows
+    row_y = [3.0, 3.0 + w + 3.4]
+    # The half-width fingers sit at the middle of the row, so every track stays within them.
+    track_y = [w / 2 - 1.95 + 1.3 * k for k in range(4)]
     tracks = [nets["tail1"], nets["tail2"], "pdp", "pdn"]
     gate_tracks = [nets["inp"], nets["inn"]]
     x_first = 2.0
-    x_last = x_first + 4 * pitch + l + 0.68
-    bands = [row_y[0] - 1.34, row_y[1] + w + 1.35, row_y[3] + w + 1.34]
-    band_sign = [-1, 1, 1]
+    x_last = x_first + 5 * pitch + l + 0.68
     pins, fingers = Pins(), []
 
     for r, (names, y0) in enumerate(zip(pattern, row_y)):
-        below = r % 2 == 0
-        band = [0, 1, 1, 2][r]
+        below = r == 0
         for j, label in enumerate(names):
             x0 = x_first + j * pitch
             member, drain, gate, source = devices[label]
-            place(cell, unit, x0, y0)
-            fingers.append((member, db.DTrans(db.DVector(x0, y0)), unit, None))
+            width = w if label in ("P1", "N2") else half
+            y_unit = y0 + (w - width) / 2
+            place(cell, units[width], x0, y_unit)
+            fingers.append((member, db.DTrans(db.DVector(x0, y_unit)), units[width], None))
             for strip_x, net in ((x0 + 0.15, source), (x0 + l + 0.53, drain)):
-                via(cell, "Metal1", "Metal2", strip_x, y0 + 0.6 + 1.25 * tracks.index(net))
+                via(cell, "Metal1", "Metal2", strip_x, y0 + track_y[tracks.index(net)])
             gate_x = x0 + 0.34 + l / 2
-            edge = y0 - 0.1 if below else y0 + w + 0.1
+            edge = y_unit - 0.1 if below else y_unit + width + 0.1
             contact_y = y0 - 0.34 if below else y0 + w + 0.34
             box(cell, "GatPoly", x0 + 0.34, edge, x0 + 0.34 + l, contact_y + (-0.18 if below else 0.18))
             poly_contact(cell, gate_x, contact_y)
-            track_y = bands[band] + band_sign[band] * 0.8 * gate_tracks.index(gate)
-            vwire(cell, "Metal1", gate_x, contact_y, track_y)
-            via(cell, "Metal1", "Metal2", gate_x, track_y)
+            gate_y = contact_y + (-1.0 - 0.8 * gate_tracks.index(gate)) * (1 if below else -1)
+            vwire(cell, "Metal1", gate_x, contact_y, gate_y)
+            via(cell, "Metal1", "Metal2", gate_x, gate_y)
         for k, net in enumerate(tracks):
-            hwire(cell, "Metal2", x_first, x_last, y0 + 0.6 + 1.25 * k)
-            pins.add(net, "Metal2", x_last, y0 + 0.6 + 1.25 * k)
-    for band, sign in zip(bands, band_sign):
+            hwire(cell, "Metal2", x_first, x_last, y0 + track_y[k])
+            pins.add(net, "Metal2", x_last, y0 + track_y[k])
         for k, net in enumerate(gate_tracks):
-            hwire(cell, "Metal2", x_first, x_last, band + sign * 0.8 * k)
-            pins.add(net, "Metal2", x_last, band + sign * 0.8 * k)
-
-    height = row_y[3] + w + 3.0
-    ties = [(x_first + 1.0, x_last, row_y[r] + w + 1.2) for r in (0, 2)]
-    well_tie(cell, height, ties)
+            y_track = (y0 - 1.34 - 0.8 * k) if below else (y0 + w + 1.34 + 0.8 * k)
+            hwire(cell, "Metal2", x_first, x_last, y_track)
+            pins.add(net, "Metal2", x_last, y_track)
+    height = row_y[1] + w + 3.0
+    well_tie(cell, height, [(x_first + 1.0, x_last, row_y[0] + w + 1.2)])
     return cell, pins, height, fingers
 
 
@@ -501,7 +568,7 @@ def cascodes(size):
 # Bottom to top: the NMOS arrays, then the PMOS groups in one well.
 s = SIZES
 for a, b in (("divider", "sink"), ("source", "cmfb_diode"), ("sense_diode", "sense_mirror"),
-             ("subtract", "subtract_diode"), ("pair_big", "pair_small")):
+             ("subtract", "subtract_diode")):
     assert all(s[a].get(k) == s[b].get(k) for k in ("w", "l", "series", "split")), (a, b)
 placed = []   # (member, transformation to the top cell, device cell, gate index or None)
 
@@ -585,14 +652,10 @@ source_devices = count_rows(source_rows, {
     "p": ("xmop", "cmfb", "outp", "source"), "n": ("xmon", "cmfb", "outn", "source")})
 add(place_array(stack_array("sources", "pmos", row_size("source"), source_rows, source_devices), y))
 add(place_group(cmfb_pairs(s["cmfb_pair"]), y))
-tail_lower = ["ct1", "ta1", "tb1", "ur", "ta2", "tb2", "ct2"]
-tail_rows = ["tie", "dummy"] + mirrored(tail_lower, ("tie", ["vbp"])) + ["dummy", "tie"]
-tail_devices = count_rows(tail_rows, {
-    "ta1": ("xmta1", "vbp", "taila1", "tail"), "ta2": ("xmta2", "vbp", "taila2", "tail"),
-    "tb1": ("xmtb1", "vbp", "tailb1", "tail"), "tb2": ("xmtb2", "vbp", "tailb2", "tail"),
-    "ct1": ("xmct1", "vbp", "ct1", "tail"), "ct2": ("xmct2", "vbp", "ct2", "tail"),
-    "ur": ("xmur", "vbp", "vsub", "tail")})
-add(place_array(stack_array("tails", "pmos", row_size("tail"), tail_rows, tail_devices), y))
+tail_order = ["xmct1", "xmta1", "xmtb1", "xmur", "xmta2", "xmtb2", "xmct2"]
+tail_nets = {"xmta1": "taila1", "xmta2": "taila2", "xmtb1": "tailb1", "xmtb2": "tailb2",
+             "xmct1": "ct1", "xmct2": "ct2", "xmur": "vsub", "vbp": "vbp"}
+add(place_array(tail_array("tails", s["tail"], tail_order, tail_nets), y))
 add(place_group(doublet("doublet_b", {"inp": "inbp", "inn": "inbn", "tail1": "tailb1",
                                       "tail2": "tailb2", "p1": "xmb1p", "n1": "xmb1n",
                                       "p2": "xmb2p", "n2": "xmb2n"},

@@ -13,42 +13,113 @@ capacitor plates, which cover the whole cell.
 
 ## Floorplan
 
-We drew the cell as one column of device groups, 108.1 um wide and 458.9 um tall (49,611 um2). From the
-bottom:
+We drew the cell as one column of device groups, 108.1 um wide and 504.6 um tall (54,551 um2).
+From the bottom:
 
-- NMOS: divider and sink of the n side, the subtraction branch, divider and sink of the p side,
-  the CMFB sense mirror
+- NMOS: both dividers with their sinks in one array, the subtraction branch, the CMFB sense
+  mirror, the power-down clamps
 - PMOS, in one well: the cascodes, the output sources with the cmfb diode, the CMFB pairs, the
   seven tail stacks, doublet B and doublet A
 
 Every stack of series devices is one PCell with shared diffusion (a 4-stack or 8-stack), and the
-parallel fingers of a stack are rows joined by Metal2 columns over their strips. The arrays are
-mirrored so that all drains face a channel of Metal3 trunks on the right, one trunk per net.
-Each group reaches its trunks with horizontal Metal1 or Metal2 wires at its own heights. The
-rail strips of every array lie on one Metal2 spine at the left edge (vdd over the PMOS part,
-vss over the NMOS part).
+parallel fingers of a stack are rows. Where the rows of several devices interleave in one array,
+each device has its own Metal2 columns joining the inner nodes of its rows. The first device's
+columns lie on the strips, and each further device's columns lie 1 um further right, reached
+from every strip by a Metal1 stub over the next gate. A diode's drain is joined to its gate line
+in every row. The divider array has two gate lines, mirp and mirn, 4 um apart over the first
+gate, which leave at opposite ends of the array so that neither crosses the other.
 
-The six cap_cmim plates (74.49 um square, three a side, each under the kit's largest MIM device
-of 5625 um2, MIM.g) sit over the circuit in the order outp, outn, outn, outp, outp, outn from the
-bottom. Their bottom plates form one Metal5 sheet
-on vss, which also shields the circuit. The top plates reach TopMetal1 rails above the channel,
-outside the sheet, where the outp and outn trunks come up through via stacks.
+The arrays are mirrored so that all drains face a channel of Metal3 trunks on the right, one
+trunk per net. Each group reaches its trunks with horizontal Metal1 or Metal2 wires at its own
+heights. The rail strips of every array lie on one Metal2 spine at the left edge (vdd over the
+PMOS part, vss over the NMOS part).
+
+A single-finger device cannot share a centroid with its partner in a column of rows, so it is
+drawn as two fingers of half its width. Every device matched to it is split alike, so that the
+finger widths, and with them the mirror ratios, stay equal:
+
+| Devices | Drawn finger | Schematic finger |
+|---|---|---|
+| Doublet single-finger devices xma1n, xma2p, xmb1n, xmb2p | 5u/10u | 10u/10u |
+| Dividers and sinks xmd*, xms* | 1u/10u, 8 in series | 2u/10u |
+| Output sources xmop, xmon and cmfb diode xmcp | 4u/10u, 8 in series | 8u/10u |
+| CMFB pairs xmc1 to xmc4 | 4u/8u | 8u/8u |
+
+LVS merges the parallel halves. The merged extracted netlist keeps each device's total width
+and counts the halves in ng, so it simulates the narrower fingers.
+
+Two groups keep wider fingers, because their half-width versions were tried and failed:
+
+- The four-finger devices of the doublets keep their 10u fingers. With every doublet finger at
+  5u, the cmfb bench found no operating point at ss_1v08_0c and ff_1v32_70c and fell back to a
+  transient one. The cost is a small error in the 4:1 ratio, because in a single-device
+  operating point at ss, 0 C and about 1.4 nA a finger, a 5u finger carries 3.5% more current
+  per um of width than a 10u finger. In the ac bench at tt_1v20_27c, trim code 7 gives an edge
+  of 46.05 Hz with this cell and 44.78 Hz with the previous one.
+- The vbp stacks keep the 4u fingers of the vbp diode in the bias. With 2u halves every vbp
+  current fell by about 9%, and the edge's trim range at tt moved from 44.8 to 51.4 Hz down to
+  40.6 to 47.7 Hz.
+
+The eight cap_cmim plates (68.34 um by 60.9 um, four a side, each under the kit's largest MIM
+device of 5625 um2, MIM.g) sit over the circuit in the order outp, outn, outn, outp, outn, outp,
+outp, outn from the bottom. The four plates of a side hold the area of the schematic's three
+plates of 74.49 um square within 0.01%, which LVS accepts because it compares the summed area of
+parallel capacitors. Their bottom plates form one Metal5 sheet on vss, which also shields the
+circuit. The top plates reach TopMetal1 rails above the channel, outside the sheet, where the
+outp and outn trunks come up through via stacks.
 
 Routing uses Metal1 to Metal3 under the plates. Metal4 appears only in via stacks.
 
 ## Matching
 
-- Each doublet is two rows of five unit fingers of 10u/10u. The four-finger devices (xma1p and
-  xma2n) are split into unit fingers and placed in common centroid about the middle column,
-  which holds the two single fingers (xma1n and xma2p) one above the other. The sub-pair
-  centroids therefore differ by one fifth of a row pitch in y and agree in x.
-- Each divider array has its ten diode fingers as rows, with the sink row in the middle
-  (five fingers below, five above) and a dummy row at each end.
-- The output sources sit among the five fingers of the cmfb diode in one array, which has a
-  well tie every three rows because its 8 um rows put the middle ones over 20 um from the
-  array's edges (LU.a).
-- The seven vbp stacks (four input tails, two CMFB tails and xmur) form one array.
-- The subtraction branch stacks xmup, xmud and xmun in three blocks of one array.
+Every matched group is placed about a common centroid. The layout script prints the offset
+between the centroids of each group's members, taken from the gate areas (GatPoly over Activ)
+of the placed fingers and from the MIM areas of the plates. Our target is 0.5 um at most.
+
+- Each doublet is two rows of six columns. The four-finger devices take the outer four columns,
+  and the middle two hold the halves of the single-finger devices side by side, crossed between
+  the rows. Doublet A reads xma1p, xma2n, xma1n, xma2p, xma2n, xma1p below and xma2n, xma1p,
+  xma2p, xma1n, xma1p, xma2n above. Each half-width finger is centred in the height of its row,
+  so all four devices of a doublet share one centroid.
+- The divider array has 44 rows, mirrored about a centre tie. Below the centre, xmdp and xmdn
+  alternate for twenty rows, then come xmsp and xmsn, so the sinks lie next to the centre.
+- The subtraction array alternates xmup and xmun about the centre tie, where vsub leaves, with
+  the four xmud rows spread symmetrically among them (bottom to top: d n u d u n u, centre,
+  n n u d n u d). With five rows each, xmup and xmun cannot both be symmetric. Their rows are
+  placed so that the row index sums cancel, and only the shorter centre slot leaves 0.12 um.
+  xmup's drain column leaves at the bottom and xmun's at the top.
+- The source array holds the cmfb diode in its outer rows and xmop and xmon crossed next to the
+  centre (p n, centre, n p).
+- Each vbp stack (taila1, taila2, tailb1, tailb2, ct1, ct2 and xmur) is cut into its drain half
+  and its source half, two 4u/10u devices each. The drain halves form the column next to the
+  channel (bottom to top: ct1, taila1, tailb1, xmur, taila2, tailb2, ct2) and the source halves
+  the column next to the spine in the reverse order, so that every stack is centred on the
+  array.
+  The middle node of each stack crosses the gap between the columns on its own Metal2 column.
+- The CMFB pairs are two rows of one four-gate PCell, xmc1, xmc2, xmc4, xmc3 below and the mirror
+  order above, so that each device and each half (xmc1 with xmc2 on ct1, xmc3 with xmc4 on ct2)
+  is centred on the group.
+
+Centroid offsets from `make gds` of 2026-12-25, drawn shapes:
+
+| Group | dx (um) | dy (um) |
+|---|---|---|
+| Doublet A, xma1p and xma1n | 0.000 | 0.000 |
+| Doublet A, xma2p and xma2n | 0.000 | 0.000 |
+| Doublet B, xmb1p and xmb1n | 0.000 | 0.000 |
+| Doublet B, xmb2p and xmb2n | 0.000 | 0.000 |
+| Doublet tails xmta1, xmta2, xmtb1, xmtb2 | 0.000 | 0.000 |
+| Subtraction xmup and xmun | 0.000 | 0.120 |
+| Dividers xmdp and xmdn | 0.000 | 0.000 |
+| Sinks xmsp and xmsn | 0.000 | 0.000 |
+| Sources xmop and xmon | 0.000 | 0.000 |
+| CMFB tails xmct1 and xmct2 | 0.000 | 0.000 |
+| CMFB pairs, xmc1 with xmc2 against xmc3 with xmc4 | 0.000 | 0.000 |
+| CMFB inputs xmc1 and xmc3 | 0.000 | 0.000 |
+| Plates outp and outn | 0.000 | 0.000 |
+
+For a group of more than two members the offset is the widest gap between any two members'
+centroids. The same run drew 724 MOS fingers and 11 ports.
 
 Every array has a dummy row at each end, with gate, source and drain on its rail, which LVS
 drops.
