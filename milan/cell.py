@@ -8,6 +8,12 @@ from .bench import NODE_LOADS, OPTIONS, Corner
 # The lightest and the heaviest ladder node; n5 also drives the 2 pF output load.
 LOADS = {"n5": (NODE_LOADS["n5"], "2p"), "n1": (NODE_LOADS["n1"], None)}
 
+# START POINT
+# Below vdd for vbp and the cmfb node, above vcm for the outputs, as settled at ff, 70 C.
+VBP_DROP = 0.26
+CMFB_DROP = 0.17
+OUTPUT_OFFSET = 0.02
+
 
 def reference_bias():
     """vbp from an ideal 10 nA into four 4u/10u PMOS diodes in series, as milan_bias draws it."""
@@ -17,6 +23,19 @@ def reference_bias():
         lines.append(f"xrefp{k + 1} {nodes[k]} vbp {nodes[k + 1]} vdd sg13_lv_pmos w=4u l=10u "
                      "as=1.36p ad=1.36p ps=8.68u pd=8.68u")
     return "\n".join(lines) + "\n"
+
+
+def start_point(corner):
+    """Nodesets on vbp, the amplifiers' outputs and the cell outputs, near where they settle.
+
+    With the loop closed only through the 0 V injection sources, gmin and source stepping failed
+    at ff, 70 C on the common-centroid cell and the operating point fell back to a transient one.
+    Started from here, Newton reaches it at every corner.
+    """
+    nodes = {"vbp": corner.vdd - VBP_DROP, **{f"cmo_{node}": corner.vdd - CMFB_DROP for node in LOADS}}
+    for node in LOADS:
+        nodes.update({f"{node}p": corner.vcm + OUTPUT_OFFSET, f"{node}n": corner.vcm + OUTPUT_OFFSET})
+    return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in nodes.items())
 
 
 def cmfb(corner):
@@ -35,6 +54,7 @@ def cmfb(corner):
                  f"xcn_{node} {node}n 0 cap_cmim w={side} l={side}"]
         if extra:
             deck += [f"cload_{node}p {node}p 0 {extra}", f"cload_{node}n {node}n 0 {extra}"]
+    deck.append(start_point(corner))
     control = ["set num_threads=1", f"option temp={corner.temp}", "op",
                "let outcm_mv = ((v(n1p) + v(n1n)) / 2 - v(vcm)) * 1e3",
                'echo "outcm_mv = $&outcm_mv"']
