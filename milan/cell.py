@@ -13,6 +13,10 @@ LOADS = {"n5": (NODE_LOADS["n5"], "2p"), "n1": (NODE_LOADS["n1"], None)}
 VBP_DROP = 0.26
 CMFB_DROP = 0.17
 OUTPUT_OFFSET = 0.02
+# Newton stalled at ss, 0 C and ff, 70 C on the cell with every doublet finger at 5u, even from
+# these nodesets, and met the operating point with a current tolerance of 1 pA. The branches
+# carry 1 to 10 nA, so this is the size of the relative tolerance's own term.
+OP_OPTIONS = ".options abstol=1e-12"
 
 
 def reference_bias():
@@ -44,7 +48,7 @@ def cmfb(corner):
     cell, moved = netlist.open_cmfb(text)
     print(f"cmfb_gates_moved = {moved}")
     deck = [f"MILAN OTA cell common-mode loop gain, {corner.folder.name}",
-            f".include {corner.header}", f".include {corner.netlist}", OPTIONS, cell,
+            f".include {corner.header}", f".include {corner.netlist}", OPTIONS, OP_OPTIONS, cell,
             f"vdd vdd 0 {corner.vdd}", f"vcm vcm 0 {corner.vcm}", reference_bias()]
     for node, (side, extra) in LOADS.items():
         deck += [f"xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp 0 cmo_{node} cmg_{node} "
