@@ -1,9 +1,14 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+# The kit's PCell library writes its preprocessed code under fixed names in the temp folder, and
+# two scripts at once (the fault builds) broke each other's import, so each run has its own.
+SCRATCH = tempfile.TemporaryDirectory(prefix="milan_ota_")
+tempfile.tempdir = SCRATCH.name
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -22,7 +27,7 @@ OUT = ROOT / "build" / "gds" / "milan_ota.gds"
 # device can share a centroid with its partner. Devices matched to it are split alike.
 SIZES = {
     "tail": dict(w=4, l=10, series=4, fingers=1),                  # xmta*, xmtb*, xmct*, xmur
-    "pair_big": dict(w=10, l=10, series=1, fingers=4),             # xma1p, xma2n, xmb1p, xmb2n
+    "pair_big": dict(w=10, l=10, series=1, fingers=4, split=2),    # xma1p, xma2n, xmb1p, xmb2n
     "pair_small": dict(w=10, l=10, series=1, fingers=1, split=2),  # xma1n, xma2p, xmb1n, xmb2p
     "subtract_diode": dict(w=2, l=10, series=8, fingers=4),        # xmud
     "subtract": dict(w=2, l=10, series=8, fingers=5),              # xmup, xmun
@@ -426,14 +431,15 @@ def place_cell(cell, pins, height, fingers, trans):
 
 # INPUT DOUBLET
 def doublet(name, nets, size_big, size_small):
-    """Two rows of unit fingers: the four-finger devices about the centre, and the single-finger
-    devices as half-width fingers side by side in the middle, crossed between the rows, so that
-    all four devices share one centroid."""
-    assert size_big["w"] == size_small["w"] and size_big["l"] == size_small["l"]
+    """Four rows of five half-width fingers. The four-finger devices alternate in the outer
+    columns like a checkerboard, and the middle column holds the single-finger devices, the first
+    sub-pair's in the outer rows and the second's in the inner ones, so that every sub-pair and
+    all four devices share one centroid. Each pair of rows has its gates outward and a well tie
+    between its rows."""
+    assert drawn(size_big)[0] == drawn(size_small)[0] and size_big["l"] == size_small["l"]
     cell = layout.create_cell(name)
-    w, l = size_big["w"], size_big["l"]
-    half, small_rows = drawn(size_small)
-    units = {w: pcell("pmos", w=um(w), l=um(l), ng=1), half: pcell("pmos", w=um(half), l=um(l), ng=1)}
+    w, l = drawn(size_big)[0], size_big["l"]
+    unit = pcell("pmos", w=um(w), l=um(l), ng=1)
     pitch = l + 2.0
     # device: (member, drain, gate, source)
     devices = {
@@ -442,32 +448,33 @@ def doublet(name, nets, size_big, size_small):
         "P2": (nets["p2"], "pdp", nets["inp"], nets["tail2"]),
         "N2": (nets["n2"], "pdn", nets["inn"], nets["tail2"]),
     }
-    pattern = [["P1", "N2", "N1", "P2", "N2", "P1"], ["N2", "P1", "P2", "N1", "P1", "N2"]]
+    pattern = [["P1", "N2", "N1", "N2", "P1"], ["N2", "P1", "P2", "P1", "N2"],
+               ["P1", "N2", "P2", "N2", "P1"], ["N2", "P1", "N1", "P1", "N2"]]
     counts = {label: sum(r.count(label) for r in pattern) for label in devices}
     assert counts["P1"] == counts["N2"] == drawn(size_big)[1]
-    assert counts["N1"] == counts["P2"] == small_rows
+    assert counts["N1"] == counts["P2"] == drawn(size_small)[1]
+    # Rows 1 and 2 both route their gates into the gap between them, so it holds four tracks.
     row_y = [3.0, 3.0 + w + 3.4]
-    # The half-width fingers sit at the middle of the row, so every track stays within them.
+    row_y += [row_y[1] + w + 5.1, row_y[1] + 2 * w + 8.5]
     track_y = [w / 2 - 1.95 + 1.3 * k for k in range(4)]
     tracks = [nets["tail1"], nets["tail2"], "pdp", "pdn"]
     gate_tracks = [nets["inp"], nets["inn"]]
     x_first = 2.0
-    x_last = x_first + 5 * pitch + l + 0.68
+    columns = len(pattern[0])
+    x_last = x_first + (columns - 1) * pitch + l + 0.68
     pins, fingers = Pins(), []
 
     for r, (names, y0) in enumerate(zip(pattern, row_y)):
-        below = r == 0
+        below = r % 2 == 0
         for j, label in enumerate(names):
             x0 = x_first + j * pitch
             member, drain, gate, source = devices[label]
-            width = w if label in ("P1", "N2") else half
-            y_unit = y0 + (w - width) / 2
-            place(cell, units[width], x0, y_unit)
-            fingers.append((member, db.DTrans(db.DVector(x0, y_unit)), units[width], None))
+            place(cell, unit, x0, y0)
+            fingers.append((member, db.DTrans(db.DVector(x0, y0)), unit, None))
             for strip_x, net in ((x0 + 0.15, source), (x0 + l + 0.53, drain)):
                 via(cell, "Metal1", "Metal2", strip_x, y0 + track_y[tracks.index(net)])
             gate_x = x0 + 0.34 + l / 2
-            edge = y_unit - 0.1 if below else y_unit + width + 0.1
+            edge = y0 - 0.1 if below else y0 + w + 0.1
             contact_y = y0 - 0.34 if below else y0 + w + 0.34
             box(cell, "GatPoly", x0 + 0.34, edge, x0 + 0.34 + l, contact_y + (-0.18 if below else 0.18))
             poly_contact(cell, gate_x, contact_y)
@@ -481,8 +488,8 @@ def doublet(name, nets, size_big, size_small):
             y_track = (y0 - 1.34 - 0.8 * k) if below else (y0 + w + 1.34 + 0.8 * k)
             hwire(cell, "Metal2", x_first, x_last, y_track)
             pins.add(net, "Metal2", x_last, y_track)
-    height = row_y[1] + w + 3.0
-    well_tie(cell, height, [(x_first + 1.0, x_last, row_y[0] + w + 1.2)])
+    height = row_y[-1] + w + 3.0
+    well_tie(cell, height, [(x_first + 1.0, x_last, y0 + w + 1.2) for y0 in row_y[0::2]])
     return cell, pins, height, fingers
 
 
@@ -756,6 +763,8 @@ MATCHED = [
     ("doublet A xma2p/xma2n", ["xma2p"], ["xma2n"]),
     ("doublet B xmb1p/xmb1n", ["xmb1p"], ["xmb1n"]),
     ("doublet B xmb2p/xmb2n", ["xmb2p"], ["xmb2n"]),
+    ("doublet A, all four", ["xma1p"], ["xma1n"], ["xma2p"], ["xma2n"]),
+    ("doublet B, all four", ["xmb1p"], ["xmb1n"], ["xmb2p"], ["xmb2n"]),
     ("doublet tails xmta1/xmta2/xmtb1/xmtb2", ["xmta1"], ["xmta2"], ["xmtb1"], ["xmtb2"]),
     ("subtraction xmup/xmun", ["xmup"], ["xmun"]),
     ("dividers xmdp/xmdn", ["xmdp"], ["xmdn"]),
