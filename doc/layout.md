@@ -13,7 +13,7 @@ capacitor plates, which cover the whole cell.
 
 ## Floorplan
 
-We drew the cell as one column of device groups, 108.1 um wide and 504.6 um tall (54,551 um2).
+We drew the cell as one column of device groups, 108.1 um wide and 521.3 um tall (56,351 um2).
 From the bottom:
 
 - NMOS: both dividers with their sinks in one array, the subtraction branch, the CMFB sense
@@ -40,7 +40,7 @@ finger widths, and with them the mirror ratios, stay equal:
 
 | Devices | Drawn finger | Schematic finger |
 |---|---|---|
-| Doublet single-finger devices xma1n, xma2p, xmb1n, xmb2p | 5u/10u | 10u/10u |
+| Doublet devices xma1p, xma1n, xma2p, xma2n, xmb1p, xmb1n, xmb2p, xmb2n | 5u/10u | 10u/10u |
 | Dividers and sinks xmd*, xms* | 1u/10u, 8 in series | 2u/10u |
 | Output sources xmop, xmon and cmfb diode xmcp | 4u/10u, 8 in series | 8u/10u |
 | CMFB pairs xmc1 to xmc4 | 4u/8u | 8u/8u |
@@ -48,17 +48,14 @@ finger widths, and with them the mirror ratios, stay equal:
 LVS merges the parallel halves. The merged extracted netlist keeps each device's total width
 and counts the halves in ng, so it simulates the narrower fingers.
 
-Two groups keep wider fingers, because their half-width versions were tried and failed:
+The four-finger devices of the doublets are split too, although they could share a centroid
+with 10u fingers. In weak inversion a 5u finger carries about 3.5% more current per um of width
+than a 10u finger (narrow-width effect), so with mixed fingers each sub-pair's 4:1 ratio was
+off and the edge at a fixed trim code rose by about 2.8%.
 
-- The four-finger devices of the doublets keep their 10u fingers. With every doublet finger at
-  5u, the cmfb bench found no operating point at ss_1v08_0c and ff_1v32_70c and fell back to a
-  transient one. The cost is a small error in the 4:1 ratio, because in a single-device
-  operating point at ss, 0 C and about 1.4 nA a finger, a 5u finger carries 3.5% more current
-  per um of width than a 10u finger. In the ac bench at tt_1v20_27c, trim code 7 gives an edge
-  of 46.05 Hz with this cell and 44.78 Hz with the previous one.
-- The vbp stacks keep the 4u fingers of the vbp diode in the bias. With 2u halves every vbp
-  current fell by about 9%, and the edge's trim range at tt moved from 44.8 to 51.4 Hz down to
-  40.6 to 47.7 Hz.
+One group keeps wider fingers. The vbp stacks keep the 4u fingers of the vbp diode in the
+bias, because with 2u halves every vbp current fell by about 9%, and the edge's trim range at
+tt moved from 44.8 to 51.4 Hz down to 40.6 to 47.7 Hz.
 
 The eight cap_cmim plates (68.34 um by 60.9 um, four a side, each under the kit's largest MIM
 device of 5625 um2, MIM.g) sit over the circuit in the order outp, outn, outn, outp, outn, outp,
@@ -76,11 +73,21 @@ Every matched group is placed about a common centroid. The layout script prints 
 between the centroids of each group's members, taken from the gate areas (GatPoly over Activ)
 of the placed fingers and from the MIM areas of the plates. Our target is 0.5 um at most.
 
-- Each doublet is two rows of six columns. The four-finger devices take the outer four columns,
-  and the middle two hold the halves of the single-finger devices side by side, crossed between
-  the rows. Doublet A reads xma1p, xma2n, xma1n, xma2p, xma2n, xma1p below and xma2n, xma1p,
-  xma2p, xma1n, xma1p, xma2n above. Each half-width finger is centred in the height of its row,
-  so all four devices of a doublet share one centroid.
+- Each doublet is four rows of five 5u fingers. The four-finger devices alternate in the outer
+  four columns like a checkerboard, and the middle column holds the single-finger devices, the
+  first sub-pair's in the outer rows and the second's in the inner rows. Doublet A is drawn as
+  below, with the spine on the left:
+
+  | Row | Fingers |
+  |---|---|
+  | 4 | xma2n, xma1p, xma1n, xma1p, xma2n |
+  | 3 | xma1p, xma2n, xma2p, xma2n, xma1p |
+  | 2 | xma2n, xma1p, xma2p, xma1p, xma2n |
+  | 1 | xma1p, xma2n, xma1n, xma2n, xma1p |
+
+  The rows are placed symmetrically about the middle of the doublet, so every sub-pair and all
+  four devices share one centroid. Rows 1 and 3 have their gate tracks below, rows 2 and 4
+  above, so the gap between rows 2 and 3 holds both sets of tracks.
 - The divider array has 44 rows, mirrored about a centre tie. Below the centre, xmdp and xmdn
   alternate for twenty rows, then come xmsp and xmsn, so the sinks lie next to the centre.
 - The subtraction array alternates xmup and xmun about the centre tie, where vsub leaves, with
@@ -108,6 +115,8 @@ Centroid offsets from `make gds` of 2026-12-25, drawn shapes:
 | Doublet A, xma2p and xma2n | 0.000 | 0.000 |
 | Doublet B, xmb1p and xmb1n | 0.000 | 0.000 |
 | Doublet B, xmb2p and xmb2n | 0.000 | 0.000 |
+| Doublet A, all four devices | 0.000 | 0.000 |
+| Doublet B, all four devices | 0.000 | 0.000 |
 | Doublet tails xmta1, xmta2, xmtb1, xmtb2 | 0.000 | 0.000 |
 | Subtraction xmup and xmun | 0.000 | 0.120 |
 | Dividers xmdp and xmdn | 0.000 | 0.000 |
@@ -119,7 +128,7 @@ Centroid offsets from `make gds` of 2026-12-25, drawn shapes:
 | Plates outp and outn | 0.000 | 0.000 |
 
 For a group of more than two members the offset is the widest gap between any two members'
-centroids. The same run drew 724 MOS fingers and 11 ports.
+centroids. The same run drew 740 MOS fingers and 11 ports.
 
 Every array has a dummy row at each end, with gate, source and drain on its rail, which LVS
 drops.
@@ -128,8 +137,9 @@ drops.
 
 Every array has a 1 um tie row at the top, at the bottom and between its blocks, joined to its
 rail column. No N+ area lies more than 16 um from a substrate tie (LU.b). The doublets, the CMFB
-pairs and the cascodes have an ntap under the spine, and the doublets and the CMFB pairs have
-one more ntap row across their width (LU.a).
+pairs and the cascodes have an ntap under the spine. Each doublet also has an ntap row across
+its width between the two rows of each pair, and the CMFB pairs have one between their two rows
+(LU.a).
 
 ## Own rule measurements
 
@@ -146,25 +156,27 @@ while our check flags them.
 The bench `rules` in signoff/milan_ota.toml runs the script on build/gds/milan_ota.gds and
 holds each of its five figures to 0. On the present cell all five are 0, in 0.3 s. The planted
 fault tests/faults/tie_rows_short.patch cuts every NMOS tie row to its last 11 um. Under it the
-kit's DRC still passes, and lub_nplus_out_um2 reads 4540 um2, which fails the row.
+kit's DRC still passes, and lub_nplus_out_um2 reads 4231 um2, which fails the row.
 
 ## Results
 
 Figures of the extracted cell, from `make extracted` and `signoff run signoff/milan_ota.toml`
-of 2026-12-24 (SIGNOFF PASS).
+of 2026-12-25 (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
 | DRC (front end with LU.a and LU.b, back end with M1.e, M1.f, Mn.e, Mn.f and TM2.bR) | no violation |
-| LVS | 124 MOS, 6 capacitors and 10 ports match |
-| Wiring capacitance | 2940 fF |
+| LVS | 148 MOS, 6 capacitors and 11 ports match |
+| Wiring capacitance | 4055 fF |
+| Area | 56,351 um2 |
 | Planted fault (doublet A's inputs swapped) | caught by LVS |
+| Planted fault (tie rows cut to 11 um) | caught by lub_tie_reach, 4231 um2 |
 
 | Corner | pm_deg, least | n5 remainder and 2 pF | n1 remainder |
 |---|---|---|---|
-| tt_1v20_27c | 88.38 | 88.38 | 89.77 |
-| ss_1v08_0c | 88.50 | 88.50 | 89.71 |
-| ff_1v32_70c | 89.36 | 89.36 | 90.57 |
+| tt_1v20_27c | 88.36 | 88.36 | 89.75 |
+| ss_1v08_0c | 88.49 | 88.49 | 89.70 |
+| ff_1v32_70c | 89.33 | 89.33 | 90.55 |
 
 The cmfb bench (milan/cell.py) opens the loop at the cmfb net with `open_cmfb` of
 milan/netlist.py, which moves the 16 gates of xmop and xmon in the extracted netlist. vbp comes
@@ -173,13 +185,33 @@ with the n5 remainder and 2 pF, and once with the n1 remainder. The injection si
 amplifier's output, so the moved gates' capacitance is left off that node, which flatters the
 margin slightly.
 
+The bench solves its operating point with a current tolerance (abstol) of 1 pA, where the other
+benches use 0.1 pA. With 0.1 pA and every doublet finger at 5u, Newton stalled from the bench's
+nodesets at ss_1v08_0c and ff_1v32_70c, and ngspice fell back to a transient operating point.
+At ss that left both outputs near 2 mV and vbp 0.19 V below vdd, far from the equilibrium. With
+1 pA it converges at all three corners. On the previous cell it gave the margins of the 0.1 pA
+run within 0.03 degrees at ss_1v08_0c and ff_1v32_70c.
+
+The edge of the whole filter with five extracted cells, from `signoff sim signoff/milan.toml ac`
+at each corner on the same cell (trim at 27 C, edges at 0, 27 and 70 C):
+
+| Corner | trim_code | Trim range (Hz) | f3db_hz at 0 C | at 27 C | at 70 C | rej60_db, least |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 7 | 44.80 to 51.32 | 44.74 | 44.81 | 45.31 | 43.62 |
+| ss_1v08_0c | 12 | 38.60 to 47.08 | 45.68 | 45.70 | 46.10 | 43.82 |
+| ff_1v32_70c | 3 | 44.26 to 52.29 | 44.39 | 44.26 | 44.66 | 43.59 |
+
+At tt the cell with 10u fingers in the four-finger devices needed code 6 (44.32 Hz at 27 C) and
+gave 46.05 Hz at code 7. The all-5u doublets bring code 7 back to 44.80 Hz, against 44.78 Hz
+for the cell drawn before the doublets were split.
+
 Most of the wiring capacitance is Metal1 over the gates of the diode stacks (vsub, mirp, mirn,
 cmfb), which is in parallel with their own gate capacitance.
 
 ## Extracted netlist
 
-Magic writes every finger and every finger row of a stack as a device of its own, 500 MOS in
-all, of which 74 are dummies. Five such cells made the ladder five times slower to simulate.
+Magic writes every finger and every finger row of a stack as a device of its own, 740 MOS in
+all, of which 58 are dummies. Five such cells made the ladder five times slower to simulate.
 `make extracted` runs `signoff extract layout/magic.toml milan_ota` and merges the parallel
 fingers of that netlist into 148 devices, as many as the schematic holds, with `python3 -m
 milan.netlist merge`. Widths are summed and ng is the finger count, dummies are dropped and
