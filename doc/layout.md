@@ -203,7 +203,8 @@ at each corner on the same cell (trim at 27 C, edges at 0, 27 and 70 C):
 
 At tt the cell with 10u fingers in the four-finger devices needed code 6 (44.32 Hz at 27 C) and
 gave 46.05 Hz at code 7. The all-5u doublets bring code 7 back to 44.80 Hz, against 44.78 Hz
-for the cell drawn before the doublets were split.
+for the cell drawn before the doublets were split. The mixed-finger cell chose code 11 (45.27 Hz)
+at ss_1v08_0c and code 3 (45.99 Hz, rej60_db 47.75) at ff_1v32_70c.
 
 Most of the wiring capacitance is Metal1 over the gates of the diode stacks (vsub, mirp, mirn,
 cmfb), which is in parallel with their own gate capacitance.
