@@ -192,3 +192,74 @@ Checked and found sound in the same review: tail, cascode and subtracting-stack 
 settling after hold_cm releases, DC gain (41.6 dB at ff), wake from power-down into the
 intended state with no second stable state found, and mismatch over 30 seeds (output offset
 current 7.3 pA a side at tt, Gm 0.65%).
+
+Review of the drawn cell, the model and the sequencer
+=====================================================
+
+The landed design was run again in a clean clone, read block by block and held against cases
+that no bench ran. The rows below are those of this review that the layout, the physical
+estimate and the operating conditions answer; its remaining findings are listed in
+signoff/pending until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P7
+     - With every NMOS tie row of milan_ota cut to 11 um, N+ lay beyond 20 um of a substrate
+       tie and the kit's DRC passed, because its LU.b flags only an N+ shape lying wholly out
+       of range.
+     - tool
+     - layout/rules.py measures every part of N+ against the ties grown by 20 um, and counts
+       the wide-metal spacing violations of Metal1 to Metal5 and TopMetal2 as the
+       specification gives them.
+     - Rows ``lub_tie_reach``, ``m1_wide_space``, ``mn_wide_space``, ``m_10um_space`` and
+       ``tm2_wide_space`` of bench ``rules`` on the drawn cell; planted fault
+       ``tie_rows_short``, in the sign-off recorded in the README, "Results".
+   * - P8
+     - Within each matched sub-pair of a doublet the two devices' centroids lay 6.7 um apart
+       in y; the p and n branch pairs were mirrored about their diode, 34 to 117 um apart; the
+       plates ran p n n p p n.
+     - claim
+     - Single fingers split into halves and crossed in the middle of the doublet; p and n rows
+       interleaved in one array each for the dividers and sinks, the subtraction, the sources
+       and the vbp stacks; eight plates in the order p n n p n p p n.
+     - Centroid offsets printed by layout/milan_ota.py and tabled in OTA cell layout,
+       "Matching" (``make gds`` of commit 4f59e9d).
+   * - P10
+     - The datasheet gave no outline or area, and the filter holds about 538,000 um2 of MIM,
+       three times the kit's recommended chip total (MIM.gR, 174,800 um2).
+     - integration
+     - A physical section with the drawn cell's size, a floorplan estimate of the macro from
+       doc/floorplan.py, and the MIM total stated as a recommendation that the macro exceeds,
+       because the noise row sets Gm and with it the capacitance. An area goal of 60,000 um2
+       holds the drawn cell.
+     - MILAN datasheet, "Physical"; goal ``milan_ota.area_um2`` in signoff/milan_ota.toml.
+   * - P11
+     - The layout and OTA notes gave 124 MOS, 10 ports and 49,611 um2 for a cell of 148, 11 and
+       51,638 um2; the wake table's clock edges read 31, 46 and 121 for 32, 47 and 122; the
+       flow's DRC was the platform's minimal deck; the fill filter dropped any rule that
+       mentions density; the netlist merge added junction areas by terminal name; the model
+       was compared at its own trim code.
+     - claim
+     - Counts and area from the named run; wake table corrected; the kit's KLayout deck runs
+       on the routed sequencer with the fill rules left out by name; junction areas follow
+       their nets; the model is compared at the transistors' trim code.
+     - OTA cell layout and milan_ota characterisation notes; milan_seq, "Flow"; unit tests of
+       milan/netlist.py and flow/figures.py; row ``model_agreement`` in the sign-off recorded in the README, "Results".
+   * - P15
+     - Core trimmed, 10 mV DC input, enabled after ready; vdd falls to 0 V for 1 ms and
+       returns. The output stays more than 0.5 mV off for about 50 ms while ready stays high,
+       because the sequencer has no input from the vdd domain.
+     - integration
+     - The datasheet states the supply rule (vdd within range before en rises, en cycled after
+       vdd falls below 0.6 V) with the measured disturbance, the output common mode's offset
+       from vcm at each corner and the recovery after an input overload. A power-good line
+       from the bias to the sequencer is left for a later version.
+     - Bench ``recovery`` at three corners (``make operating``); MILAN datasheet, "Operating
+       conditions".

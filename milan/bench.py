@@ -42,6 +42,7 @@ NOISE_SWEEP = "dec 20 0.5 40"
 # the enable shifter flips (design failures, "Start-up transients stopped at the enable edge").
 EN_AT = 1e-3
 EN_EDGE = 200e-9
+EN_LOAD = "100f"  # pin and wire of each line from the sequencer
 
 
 @dataclass
@@ -86,9 +87,11 @@ def enable(corner, en):
         wave = f"pwl(0 0 {EN_AT} 0 {EN_AT + EN_EDGE} {corner.vddd})"
     else:
         wave = f"{corner.vddd if en else 0}"
-    # 50 fF stands for the pin and its wire. With only the level shifter's gates on en_a the bias
-    # alone stopped on 'timestep too small' at en_a 4 us after the edge at ss.
-    return f"ven en_s 0 {wave}\nren en_s en_a 1k\ncen en_a 0 50f\n"
+    # 100 fF stands for the pin and a wire from the sequencer across the macro (about 500 um).
+    # With only the level shifter's gates on en_a the bias alone stopped on 'timestep too small'
+    # at en_a 4 us after the edge at ss, and with 50 fF the loaded start-up on the common-centroid
+    # cell stopped there at tt.
+    return f"ven en_s 0 {wave}\nren en_s en_a 1k\ncen en_a 0 {EN_LOAD}\n"
 
 
 def supplies(corner):
@@ -339,9 +342,9 @@ vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
 ren en_s en 1k
 rclk clk_s clk 1k
 xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
-cen en_a 0 50f
-chcm hold_cm 0 50f
-chdm hold_dm 0 50f
+cen en_a 0 {EN_LOAD}
+chcm hold_cm 0 {EN_LOAD}
+chdm hold_dm 0 {EN_LOAD}
 {signal}
 """ + driven_core(corner, code)
 

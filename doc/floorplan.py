@@ -1,0 +1,132 @@
+"""Floorplan estimate of the MILAN macro: the drawn OTA cell, the ladder's capacitors split into
+plates, and the blocks not yet drawn scaled by the OTA cell's ratio of cell area to device area."""
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "milan_ota.gds"
+SHEET = ROOT / "doc" / "datasheet.md"
+
+MIM_LARGEST_UM2 = 5625.0        # MIM.g
+MIM_RECOMMENDED_UM2 = 174800.0  # MIM.gR, a chip total
+PLATE_GAP_UM = 2.0              # between plates, as drawn in the OTA cell
+ROUTING = 0.15                  # share added for wiring between blocks
+MARGIN_UM = 0.5                 # contacts and spacing around a device
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+OTAS = 5
+RESETS = 5
+SHIFTERS = 7
+
+
+def number(text):
+    match = re.fullmatch(r"([0-9.]+)(u?)", text)
+    if not match:
+        raise SystemExit(f"cannot read the size {text!r}")
+    return float(match.group(1))
+
+
+def devices(path, name):
+    """(model, w, l) of every device line of one subcircuit, in um."""
+    lines = path.read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise SystemExit(f"{path} has no subcircuit {name}")
+    found = []
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            return found
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        model = next((word for word in words[1:] if "=" not in word and (word in MOS or word in (
+            "rppd", "rhigh", "cap_cmim"))), None)
+        if model is not None:
+            found.append((model, number(params["w"]), number(params["l"])))
+    raise SystemExit(f"{name} in {path} has no .ends")
+
+
+def device_area(parts):
+    """Drawn area of the devices with MARGIN_UM of contacts and spacing on every side."""
+    return sum((w + 2 * MARGIN_UM) * (l + 2 * MARGIN_UM) for model, w, l in parts)
+
+
+def mim_area(parts):
+    return sum(w * l for model, w, l in parts if model == "cap_cmim")
+
+
+def plate_field(parts):
+    """Plates of at most MIM.g each, with their gaps, for every cap_cmim of a list."""
+    plates, area = 0, 0.0
+    for model, w, l in parts:
+        if model != "cap_cmim":
+            continue
+        count = math.ceil(w * l / MIM_LARGEST_UM2)
+        side = math.sqrt(w * l / count)
+        plates += count
+        area += count * (side + PLATE_GAP_UM) ** 2
+    return plates, area
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 doc/floorplan.py 'RUN NAME'")
+    if not GDS.exists():
+        raise SystemExit(f"{GDS} is missing; run make gds first")
+    layout = db.Layout()
+    layout.read(str(GDS))
+    cell = layout.cell("milan_ota")
+    if cell is None:
+        raise SystemExit(f"{GDS} holds no cell milan_ota")
+    box = cell.dbbox()
+    ota_area = box.width() * box.height()
+
+    spice = ROOT / "spice"
+    ota = devices(spice / "milan_ota.spice", "milan_ota")
+    ota_mos = device_area([d for d in ota if d[0] in MOS])
+    ratio = ota_area / ota_mos
+    ladder = [d for d in devices(spice / "milan_ladder.spice", "milan_ladder") if d[0] == "cap_cmim"]
+    plates, ladder_field = plate_field(ladder)
+    small = {
+        "milan_bias": (1, devices(spice / "milan_bias.spice", "milan_bias")),
+        "milan_reset": (RESETS, devices(spice / "milan_reset.spice", "milan_reset")),
+        "milan_shift": (SHIFTERS, devices(spice / "milan_shift.spice", "milan_shift")),
+    }
+
+    rows = [("milan_ota", OTAS, f"drawn, {box.width():.1f} x {box.height():.1f} um",
+             OTAS * ota_area)]
+    rows.append(("ladder capacitors", 1, f"{plates} plates of at most {MIM_LARGEST_UM2:.0f} um2 "
+                 f"with {PLATE_GAP_UM:g} um gaps", ladder_field))
+    for name, (count, parts) in small.items():
+        area = count * ratio * device_area(parts)
+        rows.append((name, count, f"not drawn, {ratio:.1f} times its device area with margins", area))
+    blocks = sum(row[3] for row in rows)
+    total = blocks * (1 + ROUTING)
+    mim = OTAS * mim_area(ota) + mim_area(ladder) + mim_area(small["milan_bias"][1])
+
+    lines = [f"| Block | Count | Basis | Area (um2) |", "|---|---|---|---|"]
+    for name, count, basis, area in rows:
+        lines.append(f"| {name} | {count} | {basis} | {area:,.0f} |")
+    lines.append(f"| wiring between blocks | | {ROUTING:.0%} of the blocks | {total - blocks:,.0f} |")
+    lines.append(f"| macro | | estimate | {total:,.0f} |")
+    lines += ["", f"MIM in the macro: {mim:,.0f} um2, {mim / MIM_RECOMMENDED_UM2:.1f} times the "
+              f"recommended chip total of {MIM_RECOMMENDED_UM2:,.0f} um2 (MIM.gR)."]
+    table = "\n".join(lines)
+    print(table)
+
+    start, end = "<!-- physical: generated by doc/floorplan.py -->", "<!-- end physical -->"
+    text = SHEET.read_text()
+    if start not in text or end not in text:
+        raise SystemExit(f"{SHEET} has no physical markers")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    SHEET.write_text(f"{head}{start}\nFrom {argv[1]}.\n\n{table}\n{end}{tail}")
+    print(f"wrote {SHEET}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -11,8 +11,9 @@ Every state node then takes exactly two differential signals, so one differentia
 OTA (two PMOS weak-inversion input pairs summed into one output) drives each node. Five
 identical OTAs make the whole filter, each with its own CMFB amplifier and 25 pF of cap_cmim a
 side. Each OTA subtracts most of its pairs' DC current before the dividing mirrors, so that its
-output branches, which set its noise, carry 0.75 nA. The OTA cell is drawn by a klayout.db script
-and every bench simulates its extracted netlist. In power-down every bias node and every
+output branches, which set its noise, carry 0.75 nA. The OTA cell is drawn by a klayout.db script,
+with every matched group (input doublets, p and n branches, plates) on a common centroid, and
+every bench simulates its extracted netlist. In power-down every bias node and every
 OTA node that would sit on leakage is clamped, and the reset switches also hold each node pair
 at vcm whenever en_a is low (pd).
 
@@ -54,31 +55,27 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-The clean-clone `.ci/run` of commit a501744 on 2026-12-24 (21:53 to 22:18) ended with SIGNOFF
-PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its
-ladder load) and milan, every row met at every corner. Every OTA in it is the extracted cell
+<!-- results run -->
+ended with SIGNOFF PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase
+margin with its ladder load, the project's own LU.b and wide-metal spacing rows, an area goal)
+and milan, every row met at every corner. Every OTA in it is the extracted common-centroid cell
 (Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters and
 the ladder's own capacitors and wire loads are schematic. The sequencer's rows come from its RTL
 and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the model row from
-the Python model against the transistors. Each bench trims the core at 27 C and then measures at
-the row's temperature. The MILAN datasheet gives every row at every corner from this run, with its
-curves.
+the Python model against the transistors at the transistors' trim code. Each bench trims the
+core at 27 C and then measures at the row's temperature. The MILAN datasheet gives every row at
+every corner from this run, with its curves, its operating conditions and a physical section.
 
 | Figure (worst corner) | Limit | Result |
 |---|---|---|
-| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.23 to 46.11 |
-| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.51 |
-| rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.11 |
-| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.76 |
-| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -71.71 |
-| active supply current at tt (uA) | at most 1.5 | 0.423 |
-| power-down current at ff, 70 C (nA) | at most 50 | 28.5 |
-| ready after en (ms) | at most 150 | 121.25 |
-| settling error at ready (mV) | at most 0.5 | 0.114 |
-| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.9 |
-| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0099 |
-| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 |
-| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 |
+<!-- results table -->
+
+The kit's KLayout deck, which signoff's drc runs on the drawn cell, checks LU.b only for N+
+shapes lying wholly beyond 20 um of a tie and checks wide-metal spacing with shielding. Our own
+script (layout/rules.py) measures every part of N+ and every wide-metal space as the
+specification gives them, and its five rows on the drawn cell read 0. The cell measures 108.1
+by 521.3 um, and every matched group in it has its members' centroids within 0.12 um (OTA cell
+layout, "Matching").
 
 Known limits:
 
@@ -93,6 +90,14 @@ Known limits:
   are not shown.
 - The sequencer flow's DRC count leaves out the kit's minimum density and coverage rules, which
   chip fill meets.
+- The crossings were recorded on the OTA cell drawn before the common-centroid placement and
+  were not run again.
+- With vddd at 0 V and vdd up the level shifters hold no defined state; vddd must be present
+  whenever vdd is. After vdd falls below 0.6 V while enabled, en must be cycled, because ready
+  stays high over a disturbed output for about 50 ms (datasheet, "Operating conditions").
+- The macro holds about 538,000 um2 of MIM, three times the kit's recommended chip total
+  (MIM.gR), because the noise row sets Gm and with it the capacitance (datasheet, "Physical").
+- Everything still open is listed in signoff/pending.
 
 ## Use
 
@@ -117,9 +122,16 @@ and 800 um coverage rules, which a 96 um block cannot meet alone and which chip 
 
     make logic flow
 
-The datasheet's curves and tables, from the run folder of a whole sign-off:
+The operating conditions of the datasheet: a 1 ms vdd interruption, a dip to 0.6 V and an input
+overload while enabled, at the three corners, three simulations at a time (about five minutes):
+
+    make operating
+
+The datasheet's curves and tables, from the run folder of a whole sign-off, and its floorplan
+estimate, from the drawn cell:
 
     .venv/bin/python doc/figures.py build/signoff/milan 'RUN NAME'
+    .venv/bin/python doc/floorplan.py 'RUN NAME'
 
 The tests, as CI runs them (unit tests, the sequencer's co-simulation smoke test, and the
 whole sign-off):
@@ -148,10 +160,10 @@ with its figure and reason, in signoff/pending.
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
 | layout/ | the OTA cell's klayout.db script, its own LU.b and wide-metal spacing measurement, its snapshot script and Magic's extraction configuration |
-| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), and the OTA characterisation |
-| milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements and extracted-netlist merge (Python) |
+| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), recovery from supply events and overload, and the OTA characterisation |
+| milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements, the layout's centroid measurement and extracted-netlist merge (Python) |
 | model/ | the filter model and its bench (Python) |
 | flow/ | the sequencer's OpenROAD flow script, its constraints and its report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, the co-simulation smoke deck, the sequencer's testbenches (tests/logic) and the planted faults |
-| doc/ | datasheet (with the script that plots its curves and fills its tables), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note) |
+| doc/ | datasheet (with the script that plots its curves and fills its tables, and the floorplan estimate's script), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note) |

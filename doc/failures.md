@@ -355,3 +355,41 @@ edge after about 300 slow points and finished in 722 s, with 60 Hz rejection 44.
 recorded above, and that run took 12 minutes where gear at 1e-3 takes about 8, so the guard
 was left as it is. Fix: at those two process corners the bench tries the setting that got
 through first and the other second; the figures are those of the same setting as before.
+
+## Tail stacks at half width
+In the first common-centroid placement each vbp stack was drawn as two parallel 2u halves, so
+that its halves could be crossed like the doublets'. Every vbp current then fell by about 9%
+against the 4u devices of the vbp diode in milan_bias, because this kit's weak-inversion current
+per width depends on width below a few micrometres, and the edge's trim range at tt moved from
+44.8 to 51.4 Hz down to 40.6 to 47.7 Hz. Fix: the stacks keep their 4u devices, and each is cut
+into a drain half and a source half of two devices, placed in two columns in mirrored order.
+
+## cmfb bench lost its operating point on the common-centroid cell
+With every doublet finger at 5u, and later on the final common-centroid cell at ff, 70 C, the
+drawn cell's cmfb bench found no operating point by gmin or source stepping and fell back to a
+transient one, which the bench refuses. The bench closes each OTA's common-mode loop only
+through a 0 V injection source, and from an all-zero start Newton found no way in. The transient
+fallback settled at vbp 1.06 V, the amplifier outputs at 1.15 V and the outputs 24 mV above vcm.
+Fix: the bench starts from nodesets near those values, relative to the corner's vdd and vcm, and
+reaches its operating point directly at all three corners.
+
+## Supply events stopped the recovery bench
+The first recovery bench dropped vdd in 20 us, and at reltol 1e-3 the step failed at 20.011 ms
+('timestep too small', trouble at inp). At tt it still failed with 100 us edges at 1e-3, and
+with 1 ms edges at both 1e-3 and 1e-4. With 100 us edges at reltol 1e-4 the interruption and the
+dip finish at all three corners, so both supply events run so. The cause was not found, and the
+bench's success depends on that setting.
+
+## Loaded start-up stopped at the enable edge on the common-centroid cell
+In the sign-off of the common-centroid cell at commit 4f59e9d the loaded start-up at tt stopped
+with every integration setting. Gear at 1e-3 failed with 'timestep too small' at en_a 80 ns into
+the 200 ns enable edge, while the enable level shifter flips, and gear and trapezoidal
+integration at 1e-4 crawled within the first microsecond of power-down. en_a then carried
+50 fF on the 1 kohm source, a time constant of 50 ps. Run alone at tt with gear at 1e-3, the
+same deck got through with a 100 ns edge and with 100, 200 or 500 fF on en_a, and failed with
+500 ns and 1 us edges. Fix: every bench puts 100 fF on en_a, and the whole-circuit benches on
+both hold lines too, our estimate for a pin and a wire from the sequencer across the macro
+(about 500 um at 0.2 fF/um, after the floorplan estimate in the datasheet). The start-up, wake
+and function benches then take their first setting at all three corners. The cause, a
+Newton step that fails across the shifter's flip, is not fixed, and the margin is small: at
+50 fF the previous cell passed.

@@ -136,18 +136,21 @@ drops.
 ## Ties
 
 Every array has a 1 um tie row at the top, at the bottom and between its blocks, joined to its
-rail column. No N+ area lies more than 16 um from a substrate tie (LU.b). The doublets, the CMFB
+rail column, and no part of any N+ area lies beyond 20 um of a substrate tie (LU.b, measured by
+layout/rules.py below). The doublets, the CMFB
 pairs and the cascodes have an ntap under the spine. Each doublet also has an ntap row across
 its width between the two rows of each pair, and the CMFB pairs have one between their two rows
 (LU.a).
 
 ## Own rule measurements
 
-The kit's LU.b passes an N+ shape as soon as any part of it lies within 20 um of a tie, so
-layout/rules.py measures every part. It derives pwell, N+ and the substrate ties as the kit's
-deck does, grows the ties by a 20 um circle and reports the N+ area left outside
-(lub_nplus_out_um2). It also counts the wide-metal spacing violations of Metal1 to Metal5 and
-TopMetal2, each place one merged marker, and prints where each lies on stderr.
+The kit's KLayout deck, which signoff's drc runs, checks LU.a and LU.b in its front end and the
+wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back end. Its LU.b passes an
+N+ shape as soon as any part of it lies within 20 um of a tie, so layout/rules.py measures every
+part. It derives pwell, N+ and the substrate ties as the kit's deck does, grows the ties by a
+20 um circle and reports the N+ area left outside (lub_nplus_out_um2). It also counts the
+wide-metal spacing violations of Metal1 to Metal5 and TopMetal2 as the specification gives them,
+each place one merged marker, and prints where each lies on stderr.
 
 The spacing check runs without shielding. With shielding, as in the kit's Mn.e, two wide Metal3
 lines 0.22 um apart passed the kit's deck in a two-line test GDS (KLayout in batch, back end),
@@ -209,6 +212,49 @@ at ss_1v08_0c and code 3 (45.99 Hz, rej60_db 47.75) at ff_1v32_70c.
 Most of the wiring capacitance is Metal1 over the gates of the diode stacks (vsub, mirp, mirn,
 cmfb), which is in parallel with their own gate capacitance.
 
+## Against the previous cell
+
+The whole filter with five of these cells, from the sign-off in the working tree at commit
+4f59e9d (2026-12-25, SIGNOFF PASS for milan_ota; every milan row met except bias_startup, which
+that run could not measure, see Design failures, "Loaded start-up stopped at the enable edge on
+the common-centroid cell"), against the clean-clone CI run of a501744 (2026-12-24), whose cell
+had the doublets' single fingers one above the other and the p and n branches mirrored. Both
+runs simulate the merged extracted cell; edge and rejection span 0, 27 and 70 C.
+
+| Figure | Corner | a501744 | 4f59e9d |
+|---|---|---|---|
+| edge (Hz) | tt | 44.75 to 45.28 | 44.74 to 45.31 |
+| | ss | 45.70 to 46.11 | 45.67 to 46.10 |
+| | ff | 44.23 to 44.67 | 44.26 to 44.66 |
+| rejection at 60 Hz, least (dB) | tt | 43.55 | 43.62 |
+| | ss | 43.84 | 43.82 |
+| | ff | 43.51 | 43.59 |
+| rejection, least of 30 mismatch samples (dB) | tt | 42.44 | 42.12 |
+| | ss | 42.31 | 42.06 |
+| | ff | 42.11 | 42.02 |
+| noise 0.5 to 40 Hz (uVrms) | tt | 28.91 | 28.88 |
+| | ss | 26.61 | 26.62 |
+| | ff | 33.76 | 33.84 |
+| HD3 at 20 mVpp (dBc) | tt | -76.18 | -71.45 |
+| | ss | -71.71 | -68.36 |
+| | ff | -74.67 | -69.17 |
+| CMFB phase margin in the ladder (deg) | tt | 88.38 | 88.36 |
+| | ss | 88.50 | 88.49 |
+| | ff | 89.22 | 89.19 |
+
+- Edge, rejection and noise hold within 0.1 Hz, 0.1 dB and 0.3%. The trim codes are the same
+  (7, 12 and 3), because every doublet finger is 5u and so the 4:1 ratios are exact.
+- The least mismatch rejection fell by 0.1 to 0.3 dB. The merged netlist holds the same
+  devices, but the fixed-seed draws fall on other finger counts, so each sample differs. The
+  common centroid removes gradients, which no mismatch sample of the kit's models carries, so
+  it cannot show here.
+- HD3 rose by 3 to 5 dB and stays 18 dB or more under the limit. Across the corners of both
+  runs the HD3 at 30 mVpp lies between 0.3 and 9.4 dB above the 20 mVpp figure, where a cubic
+  term alone gives 7 dB, and the cell drawn in between with 10u fingers in the four-finger
+  devices read -81.7, -72.4 and -66.7 dBc. We read these figures as near the bench's own floor
+  rather than as a change of the doublet, which this run does not separate.
+- The phase margins moved by 0.03 degrees at most.
+
 ## Extracted netlist
 
 Magic writes every finger and every finger row of a stack as a device of its own, 740 MOS in
@@ -226,5 +272,5 @@ signoff/milan_ota.toml and signoff/milan.toml).
 
 The ladder's own capacitors are not drawn yet. Its grounded remainders (143 to 199 um square)
 and floating halves (117 and 124 um square) each exceed MIM.g and must be split into plates of
-at most 75 um square when they are drawn. The whole filter holds about 538,000 um2 of MIM, three
-times the kit's recommended chip total of 174,800 um2 (MIM.gR, a recommendation).
+at most 75 um square when they are drawn. The MILAN datasheet, "Physical", gives the floorplan
+estimate of the macro and its MIM total against the kit's recommendation (MIM.gR).

@@ -1,7 +1,7 @@
 # milan_ota characterisation
 
 milan_ota is the differential-difference OTA of every ladder node, with its CMFB amplifier and
-25 pF of cap_cmim a side (three plates a side). Each input pair is a multi-tanh doublet: two
+25 pF of cap_cmim a side (three plates a side in the schematic, drawn as four). Each input pair is a multi-tanh doublet: two
 PMOS sub-pairs of 10u/10u fingers in weak inversion with a 4:1 width ratio in opposite senses,
 each on its own 10 nA tail. Every vbp current source (tails, CMFB tails and the subtraction
 unit) is a stack of four 4u/10u PMOS, the same as the vbp diode in milan_bias.
@@ -13,7 +13,10 @@ remaining 7.5 nA to the dividing diode. The cascode holds pdp and pdn near 0.45 
 devices) mirrors one tenth of its current into the sink, which gives the half-circuit Gm of
 20 nS with 0.75 nA in each output branch. The output sources are stacks of eight 8u/10u PMOS,
 set by the CMFB amplifier, which compares each output with vcm in a PMOS pair and drives the
-cmfb diode through a 3:1 NMOS mirror. The cell holds 124 transistors.
+cmfb diode through a 3:1 NMOS mirror. The cell holds 148 transistors and 11 ports. As drawn
+(OTA cell layout, `make gds` of commit 4f59e9d, 2026-12-25) it measures 108.1 by 521.3 um,
+56,351 um2, with 740 MOS fingers, which the merged extracted netlist folds back into the 148
+devices.
 
 ## Why the output branches set the noise
 
