@@ -84,12 +84,15 @@ CROSSINGS := ss_1v08_70c ff_1v32_0c ff_1v08_70c tt_rwcs_cbcs_27c tt_rbcs_cwcs_27
 CROSSING_BENCHES := wake ac powerdown startup ota_gm
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(corner)/$(bench).log))
 
-# Two simulations at a time, whatever -j make was given, the longest benches first.
+# CROSSING_JOBS simulations at a time, whatever -j make was given, the longest benches first.
+CROSSING_JOBS ?= 2
+
 crossings: venv cosim extracted
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)
 	date '+%F %T' > $(CROSSING_DIR)/started
-	$(MAKE) -j2 crossing-runs
+	echo $(CROSSING_JOBS) > $(CROSSING_DIR)/jobs
+	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	date '+%F %T' > $(CROSSING_DIR)/finished
 	$(PYTHON) doc/crossings.py $(CROSSING_CONFIG) $(CROSSING_DIR) doc/crossings.md
 

@@ -55,8 +55,8 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-<!-- results run -->
-ended with SIGNOFF PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase
+The clean-clone `.ci/run` of commit bf78e92 on 2026-12-25 (06:40 to 06:57, 17 minutes) ended
+with SIGNOFF PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase
 margin with its ladder load, the project's own LU.b and wide-metal spacing rows, an area goal)
 and milan, every row met at every corner. Every OTA in it is the extracted common-centroid cell
 (Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters and
@@ -64,11 +64,27 @@ the ladder's own capacitors and wire loads are schematic. The sequencer's rows c
 and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the model row from
 the Python model against the transistors at the transistors' trim code. Each bench trims the
 core at 27 C and then measures at the row's temperature. The MILAN datasheet gives every row at
-every corner from this run, with its curves, its operating conditions and a physical section.
+every corner from this run, with its curves; its operating conditions and physical section
+name the runs they come from.
 
 | Figure (worst corner) | Limit | Result |
 |---|---|---|
-<!-- results table -->
+| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.26 to 46.10 |
+| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.59 |
+| rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.02 |
+| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.84 |
+| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -68.91 |
+| active supply current at tt (uA) | at most 1.5 | 0.423 |
+| power-down current at ff, 70 C (nA) | at most 50 | 28.6 |
+| ready after en (ms) | at most 150 | 121.25 |
+| settling error at ready (mV) | at most 0.5 | 0.109 |
+| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.87 |
+| CMFB phase margin in the ladder (deg) | at least 60 | 88.36 |
+| bias start-up to 2% (ms) | at most 20 | 1.145 |
+| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0296 |
+| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 |
+| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 |
+| drawn cell: N+ beyond 20 um of a tie (um2), wide-metal spacing violations | 0 | 0, 0 |
 
 The kit's KLayout deck, which signoff's drc runs on the drawn cell, checks LU.b only for N+
 shapes lying wholly beyond 20 um of a tie and checks wide-metal spacing with shielding. Our own
@@ -86,12 +102,10 @@ Known limits:
 - Whole-circuit transients that start in power-down can crawl in ngspice at the co-simulated
   sequencer's events. The benches stop a crawl by a point count and retry with up to three
   integration settings. In the crossings run outside the corners (MILAN crossings) wake crawled
-  with every setting at three of nine crossings, and the loaded start-up at one, so those four
-  are not shown.
+  with every setting at two of nine crossings (passives crossed at tt), so those two are not
+  shown.
 - The sequencer flow's DRC count leaves out the kit's minimum density and coverage rules, which
   chip fill meets.
-- The crossings were recorded on the OTA cell drawn before the common-centroid placement and
-  were not run again.
 - With vddd at 0 V and vdd up the level shifters hold no defined state; vddd must be present
   whenever vdd is. After vdd falls below 0.6 V while enabled, en must be cycled, because ready
   stays high over a disturbed output for about 50 ms (datasheet, "Operating conditions").
@@ -108,10 +122,10 @@ The whole circuit at the typical corner (wake-up through the sequencer, then a 1
 
 Each block's shortest bench at the crossings outside the corners (ss hot, ff cold, ff hot at
 1.08 V, passives crossed, vdd and vddd crossed, source common mode 50 mV off vcm), run before the
-corners count as closed and never in CI. It takes about half an hour with two simulations at a time
-and rewrites doc/crossings.md:
+corners count as closed and never in CI. It rewrites doc/crossings.md, and runs two simulations at
+a time unless CROSSING_JOBS says otherwise:
 
-    make crossings
+    make crossings CROSSING_JOBS=6
 
 The sequencer alone: its self-checking testbench and reset test in Icarus, on the RTL and on a
 Yosys mapping to the kit's cells (`make logic`, a second), and the kit's stock OpenROAD flow with

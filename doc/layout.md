@@ -214,17 +214,16 @@ cmfb), which is in parallel with their own gate capacitance.
 
 ## Against the previous cell
 
-The whole filter with five of these cells, from the sign-off in the working tree at commit
-4f59e9d (2026-12-25, SIGNOFF PASS for milan_ota; every milan row met except bias_startup, which
-that run could not measure, see Design failures, "Loaded start-up stopped at the enable edge on
-the common-centroid cell"), against the clean-clone CI run of a501744 (2026-12-24), whose cell
-had the doublets' single fingers one above the other and the p and n branches mirrored. Both
-runs simulate the merged extracted cell; edge and rejection span 0, 27 and 70 C.
+The whole filter with five of these cells, from the clean-clone CI run of commit bf78e92
+(2026-12-25, SIGNOFF PASS for both configurations), against the clean-clone CI run of a501744
+(2026-12-24), whose cell had the doublets' single fingers one above the other and the p and n
+branches mirrored. Both runs simulate the merged extracted cell, and edge and rejection span 0,
+27 and 70 C.
 
-| Figure | Corner | a501744 | 4f59e9d |
+| Figure | Corner | a501744 | bf78e92 |
 |---|---|---|---|
 | edge (Hz) | tt | 44.75 to 45.28 | 44.74 to 45.31 |
-| | ss | 45.70 to 46.11 | 45.67 to 46.10 |
+| | ss | 45.70 to 46.11 | 45.68 to 46.10 |
 | | ff | 44.23 to 44.67 | 44.26 to 44.66 |
 | rejection at 60 Hz, least (dB) | tt | 43.55 | 43.62 |
 | | ss | 43.84 | 43.82 |
@@ -235,9 +234,9 @@ runs simulate the merged extracted cell; edge and rejection span 0, 27 and 70 C.
 | noise 0.5 to 40 Hz (uVrms) | tt | 28.91 | 28.88 |
 | | ss | 26.61 | 26.62 |
 | | ff | 33.76 | 33.84 |
-| HD3 at 20 mVpp (dBc) | tt | -76.18 | -71.45 |
-| | ss | -71.71 | -68.36 |
-| | ff | -74.67 | -69.17 |
+| HD3 at 20 mVpp (dBc) | tt | -76.18 | -71.85 |
+| | ss | -71.71 | -68.91 |
+| | ff | -74.67 | -68.94 |
 | CMFB phase margin in the ladder (deg) | tt | 88.38 | 88.36 |
 | | ss | 88.50 | 88.49 |
 | | ff | 89.22 | 89.19 |
@@ -246,13 +245,15 @@ runs simulate the merged extracted cell; edge and rejection span 0, 27 and 70 C.
   (7, 12 and 3), because every doublet finger is 5u and so the 4:1 ratios are exact.
 - The least mismatch rejection fell by 0.1 to 0.3 dB. The merged netlist holds the same
   devices, but the fixed-seed draws fall on other finger counts, so each sample differs. The
-  common centroid removes gradients, which no mismatch sample of the kit's models carries, so
-  it cannot show here.
-- HD3 rose by 3 to 5 dB and stays 18 dB or more under the limit. Across the corners of both
-  runs the HD3 at 30 mVpp lies between 0.3 and 9.4 dB above the 20 mVpp figure, where a cubic
-  term alone gives 7 dB, and the cell drawn in between with 10u fingers in the four-finger
-  devices read -81.7, -72.4 and -66.7 dBc. We read these figures as near the bench's own floor
-  rather than as a change of the doublet, which this run does not separate.
+  common centroid cancels gradients, which the kit's mismatch models do not draw, so its gain
+  cannot show here.
+- HD3 rose by 3 to 6 dB and stays 18 dB or more under the limit. Across the corners of both
+  runs the HD3 at 30 mVpp lies between 0.9 dB below and 9.4 dB above the 20 mVpp figure, where
+  a cubic term alone gives 7 dB. The cell drawn in between, with 10u fingers in the four-finger
+  devices, read -81.7, -72.4 and -66.7 dBc in a sign-off in the working tree, and the same cell
+  as bf78e92 read -71.45, -68.36 and -69.17 dBc there with 50 fF instead of 100 fF on the
+  enable line, a DC node in the HD3 bench. We read these figures as near the bench's own floor
+  rather than as a change of the doublet, which these runs do not separate.
 - The phase margins moved by 0.03 degrees at most.
 
 ## Extracted netlist
