@@ -88,9 +88,11 @@ and ladder:
 | vdd at 0.6 V for 1 ms: largest output error (mV) | 0.072 | 0.036 | 0.175 |
 | 500 mV input for 10 ms: time until the output stays within 0.5 mV (ms) | 153.8 | 165.8 | 128.6 |
 
-Times run from the end of the event.
+Times run from the end of the event. At ss the 10 mV input moves the bench's trim search to
+code 11, where the ac bench with no input chooses 12, because the two codes lie 0.7 Hz either
+side of 45 Hz there.
 
-An interruption drops the output common mode far below vcm and the output to near zero; once
+An interruption drops the output common mode far below vcm and the output to near zero. Once
 vdd returns, the bias restarts and the ladder rings back to its value.
 
 The output common mode sits above vcm by the CMFB amplifier's offset, at each corner as given
