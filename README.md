@@ -68,24 +68,24 @@ every corner from this run, with its curves; its operating conditions and physic
 name the runs they come from. The clean-clone run of 8e97659 (07:21 to 07:39, 18 minutes), with
 documents changed only, gave the same figures in every row.
 
-| Figure (worst corner) | Limit | Result |
-|---|---|---|
-| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.26 to 46.10 |
-| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.59 |
-| rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.02 |
-| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.84 |
-| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -68.91 |
-| active supply current at tt (uA) | at most 1.5 | 0.423 |
-| power-down current at ff, 70 C (nA) | at most 50 | 28.6 |
-| ready after en (ms) | at most 150 | 121.25 |
-| settling error at ready (mV) | at most 0.5 | 0.109 |
-| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.87 |
-| CMFB phase margin in the ladder (deg) | at least 60 | 88.36 |
-| bias start-up to 2% (ms) | at most 20 | 1.145 |
-| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0296 |
-| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 |
-| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 |
-| drawn cell: N+ beyond 20 um of a tie (um2), wide-metal spacing violations | 0 | 0, 0 |
+| Figure (worst corner) | Limit | Result | Source |
+|---|---|---|---|
+| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.26 to 46.10 | transistors, extracted OTA |
+| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.59 | transistors, extracted OTA |
+| rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.02 | transistors, extracted OTA |
+| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.84 | transistors, extracted OTA |
+| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -68.91 | transistors, extracted OTA |
+| active supply current at tt (uA) | at most 1.5 | 0.423 | transistors, extracted OTA |
+| power-down current at ff, 70 C (nA) | at most 50 | 28.6 | transistors, extracted OTA |
+| ready after en (ms) | at most 150 | 121.25 | transistors, extracted OTA |
+| settling error at ready (mV) | at most 0.5 | 0.109 | transistors, extracted OTA |
+| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.87 | transistors, extracted OTA |
+| CMFB phase margin in the ladder (deg) | at least 60 | 88.36 | transistors, extracted OTA |
+| bias start-up to 2% (ms) | at most 20 | 1.145 | transistors, extracted OTA |
+| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0296 | model and transistors |
+| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gates, Icarus |
+| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 | routed layout, OpenSTA |
+| drawn cell: N+ beyond 20 um of a tie (um2), wide-metal spacing violations | 0 | 0, 0 | drawn layout |
 
 The kit's KLayout deck, which signoff's drc runs on the drawn cell, checks LU.b only for N+
 shapes lying wholly beyond 20 um of a tie and checks wide-metal spacing with shielding. Our own
