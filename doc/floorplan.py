@@ -1,13 +1,16 @@
 """Floorplan estimate of the MILAN macro: the drawn OTA cell, the ladder's capacitors split into
 plates, and the blocks not yet drawn scaled by the OTA cell's ratio of cell area to device area."""
 import math
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT))
+
+from milan import netlist  # noqa: E402
+
 GDS = ROOT / "build" / "gds" / "milan_ota.gds"
 SHEET = ROOT / "doc" / "datasheet.md"
 
@@ -17,37 +20,29 @@ PLATE_GAP_UM = 2.0              # between plates, as drawn in the OTA cell
 ROUTING = 0.15                  # share added for wiring between blocks
 MARGIN_UM = 0.5                 # contacts and spacing around a device
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MODELS = ("rppd", "rhigh", "cap_cmim")
 OTAS = 5
 RESETS = 5
 SHIFTERS = 7
 
 
-def number(text):
-    match = re.fullmatch(r"([0-9.]+)(u?)", text)
-    if not match:
-        raise SystemExit(f"cannot read the size {text!r}")
-    return float(match.group(1))
-
-
 def devices(path, name):
     """(model, w, l) of every device line of one subcircuit, in um."""
-    lines = path.read_text().splitlines()
-    start = next((k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
-    if start is None:
-        raise SystemExit(f"{path} has no subcircuit {name}")
+    try:
+        lines = netlist.subcircuit(path.read_text(), name)
+    except netlist.NetlistError as error:
+        raise SystemExit(f"{path}: {error}") from None
     found = []
-    for line in lines[start + 1:]:
-        if line.startswith(".ends"):
-            return found
+    for line in lines[1:-1]:
         words = line.split()
         if not words or words[0][0] not in "xX":
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next((word for word in words[1:] if "=" not in word and (word in MOS or word in (
-            "rppd", "rhigh", "cap_cmim"))), None)
+        model = next((word for word in words[1:] if word in MOS + MODELS), None)
         if model is not None:
-            found.append((model, number(params["w"]), number(params["l"])))
-    raise SystemExit(f"{name} in {path} has no .ends")
+            found.append((model, netlist.spice_number(params["w"]) * 1e6,
+                          netlist.spice_number(params["l"]) * 1e6))
+    return found
 
 
 def device_area(parts):
