@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include mk/cosim.mk
 
-.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow operating model-records clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow operating model-records mismatch-records clean
 
 all: venv cosim
 
@@ -146,6 +146,30 @@ $(MODEL_DIR)/ota_gm_%.log:
 
 $(MODEL_DIR)/records_%.log: $(MODEL_DIR)/ota_gm_%.log
 	$(SIGNOFF) sim $(CONFIG) model_records --corner $* --samples 0 -j 1 --out $(MODEL_DIR)/records_$* > $@ 2>&1
+
+# MISMATCH RECORDS
+# 300 samples of the core at each corner, each trimmed at 27 C and held at its code from 0 to 70 C,
+# outside CI, for doc/mismatch.md. The corners run one after the other, MISMATCH_JOBS simulations
+# at a time, whatever -j make was given. signoff exits 1 when a sample fails; its log then ends
+# with that status and the next corner still runs, because the note lists every failed sample.
+MISMATCH_DIR := build/mismatch
+MISMATCH_CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
+MISMATCH_SAMPLES := 300
+MISMATCH_JOBS ?= 6
+
+mismatch-records: venv extracted
+	rm -rf $(MISMATCH_DIR)
+	mkdir -p $(MISMATCH_DIR)
+	git describe --always --dirty > $(MISMATCH_DIR)/commit
+	echo $(MISMATCH_JOBS) > $(MISMATCH_DIR)/jobs
+	echo $(MISMATCH_SAMPLES) > $(MISMATCH_DIR)/samples
+	date '+%F %T' > $(MISMATCH_DIR)/started
+	for corner in $(MISMATCH_CORNERS); do \
+		{ $(SIGNOFF) sim $(CONFIG) mismatch --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+			--out $(MISMATCH_DIR)/$$corner; echo "exit $$?"; } > $(MISMATCH_DIR)/$$corner.log 2>&1; \
+	done
+	date '+%F %T' > $(MISMATCH_DIR)/finished
+	$(PYTHON) doc/mismatch.py $(MISMATCH_DIR) doc/mismatch.md $(MISMATCH_CORNERS)
 
 clean: cosim-clean
 	rm -rf build $(VENV)

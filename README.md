@@ -128,6 +128,12 @@ a time unless CROSSING_JOBS says otherwise:
 
     make crossings CROSSING_JOBS=6
 
+The mismatch records: 300 samples at each of the three corners, each trimmed at 27 C and held at
+its code from 0 to 70 C, never in CI. They rewrite the results of doc/mismatch.md and run six
+simulations at a time unless MISMATCH_JOBS says otherwise:
+
+    make mismatch-records MISMATCH_JOBS=2
+
 The sequencer alone: its self-checking testbench and reset test in Icarus, on the RTL and on a
 Yosys mapping to the kit's cells (`make logic`, a second), and the kit's stock OpenROAD flow with
 the kit's KLayout DRC deck and OpenSTA at its slow and fast corners (`make flow`, about two
@@ -175,10 +181,10 @@ with its figure and reason, in signoff/pending.
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
 | layout/ | the OTA cell's klayout.db script, its own LU.b and wide-metal spacing measurement, its snapshot script and Magic's extraction configuration |
-| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), recovery from supply events and overload, and the OTA characterisation |
+| benches/ | the plain ngspice decks: edge and rejection, edge and rejection of one mismatch sample at 0, 27 and 70 C, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), recovery from supply events and overload, and the OTA characterisation |
 | milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements, the layout's centroid measurement and extracted-netlist merge (Python) |
 | model/ | the filter model and its bench (Python) |
 | flow/ | the sequencer's OpenROAD flow script, its constraints and its report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, the co-simulation smoke deck, the sequencer's testbenches (tests/logic) and the planted faults |
-| doc/ | datasheet (with the script that plots its curves and fills its tables, and the floorplan estimate's script), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note) |
+| doc/ | datasheet (with the script that plots its curves and fills its tables, and the floorplan estimate's script), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note), mismatch records over temperature (with the script that writes them) |
