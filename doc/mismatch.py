@@ -75,8 +75,8 @@ def read_sample(log):
 
 
 # ONE CORNER
-def read_summary(log, corner):
-    """signoff's count of failed runs, its exit status and the cells it simulated as schematics."""
+def read_summary(log, corner, count):
+    """signoff's count of failed samples and the cells it simulated as schematics."""
     lines = [line for line in read_text(log).splitlines() if line.strip()]
     if not lines or not re.fullmatch(r"exit \d+", lines[-1]):
         raise SystemExit(f"{log} does not end with the exit status")
@@ -88,11 +88,11 @@ def read_summary(log, corner):
     failed = 0
     if status != 0:
         match = re.search(r": (\d+) of (\d+) runs failed: ", summaries[0])
-        if not match:
-            raise SystemExit(f"{log}: exit {status} without a count of failed runs")
+        if not match or int(match[2]) != count:
+            raise SystemExit(f"{log}: exit {status} without a count of failed runs out of {count}")
         failed = int(match[1])
     schematic = re.match(r"Not a sign-off\. Schematic of ([\w, ]+);", netlists[0])
-    return status, failed, schematic[1].split(", ") if schematic else []
+    return failed, schematic[1].split(", ") if schematic else []
 
 
 def read_corner(records, name, count):
@@ -113,7 +113,7 @@ def read_corner(records, name, count):
     corner = corners.pop()
 
     samples = {number: read_sample(run / "run.log") for number, (_, run) in sorted(runs.items())}
-    status, failed, schematic = read_summary(records / f"{name}.log", corner)
+    failed, schematic = read_summary(records / f"{name}.log", corner, count)
     ours = sum(sample["failed"] is not None for sample in samples.values())
     if ours != failed:
         raise SystemExit(f"{records / name}: signoff counts {failed} failed samples, the run logs {ours}")
@@ -213,7 +213,7 @@ def main(argv):
     block = "\n\n".join([
         run_name(records, corners) + ".",
         summary_table(corners),
-        "Samples at each trim code:",
+        "Finished samples at each trim code chosen at 27 C:",
         code_table(corners),
         "Failed samples:",
         failed_list(corners),
