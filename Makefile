@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include mk/cosim.mk
 
-.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow operating model-records clean
+.PHONY: all venv test unit signoff tt ota gds extracted ota-signoff crossings crossing-runs logic flow operating model-records tolerance clean
 
 all: venv cosim
 
@@ -146,6 +146,33 @@ $(MODEL_DIR)/ota_gm_%.log:
 
 $(MODEL_DIR)/records_%.log: $(MODEL_DIR)/ota_gm_%.log
 	$(SIGNOFF) sim $(CONFIG) model_records --corner $* --samples 0 -j 1 --out $(MODEL_DIR)/records_$* > $@ 2>&1
+
+# MAINS TOLERANCE
+# A 10 Hz tone beside a 60 Hz tone of each amplitude, outside CI. Each amplitude is its own run of
+# one ngspice thread, TOLERANCE_JOBS at a time, and the corners follow each other. A corner that
+# fails leaves its log, with the exit status on its last line, for the note.
+TOLERANCE_DIR := build/tolerance
+TOLERANCE_CORNERS := tt_1v20_27c ss_1v08_0c
+TOLERANCE_AMPLITUDES := 50m 100m 200m 300m
+TOLERANCE_JOBS ?= 4
+empty :=
+comma := ,
+
+tolerance: venv extracted
+	rm -rf $(TOLERANCE_DIR)
+	mkdir -p $(TOLERANCE_DIR)
+	date '+%F %T' > $(TOLERANCE_DIR)/started
+	git describe --always --dirty > $(TOLERANCE_DIR)/commit
+	echo $(TOLERANCE_JOBS) > $(TOLERANCE_DIR)/jobs
+	echo "make tolerance" > $(TOLERANCE_DIR)/command
+	for corner in $(TOLERANCE_CORNERS); do \
+		{ $(SIGNOFF) sim $(CONFIG) tolerance --corner $$corner \
+			--at a60=$(subst $(empty) $(empty),$(comma),$(TOLERANCE_AMPLITUDES)) \
+			-j $(TOLERANCE_JOBS) --out $(TOLERANCE_DIR)/$$corner; \
+			echo "exit $$?"; } > $(TOLERANCE_DIR)/$$corner.log 2>&1; \
+	done
+	date '+%F %T' > $(TOLERANCE_DIR)/finished
+	$(PYTHON) doc/tolerance.py $(TOLERANCE_DIR) doc/tolerance.md "$(TOLERANCE_CORNERS)" "$(TOLERANCE_AMPLITUDES)"
 
 clean: cosim-clean
 	rm -rf build $(VENV)

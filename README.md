@@ -142,6 +142,12 @@ overload while enabled, at the three corners, three simulations at a time (about
 
     make operating
 
+The core with a 10 Hz tone of 20 mVpp beside a 60 Hz tone of 50 to 300 mVpp, at tt and at ss, 0 C,
+each amplitude its own run, four at a time unless TOLERANCE_JOBS says otherwise. It rewrites the
+table of doc/tolerance.md:
+
+    make tolerance TOLERANCE_JOBS=2
+
 The datasheet's curves and tables, from the run folder of a whole sign-off, and its floorplan
 estimate, from the drawn cell:
 
@@ -175,10 +181,10 @@ with its figure and reason, in signoff/pending.
 | spice/ | one block a file: milan_ota, milan_bias, milan_shift, milan_reset (leaf cells), milan_ladder, milan_core, and the sequencer's co-simulation subcircuit |
 | rtl/ | milan_seq.sv and its single-vector wrapper for d_cosim |
 | layout/ | the OTA cell's klayout.db script, its own LU.b and wide-metal spacing measurement, its snapshot script and Magic's extraction configuration |
-| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), recovery from supply events and overload, and the OTA characterisation |
-| milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 post script, measurements, the layout's centroid measurement and extracted-netlist merge (Python) |
+| benches/ | the plain ngspice decks: edge and rejection, noise, HD3, supply and power-down current of the trimmed core (the trim search is in the deck), recovery from supply events and overload, a 10 Hz tone beside a large 60 Hz tone, and the OTA characterisation |
+| milan/ | the command benches that need more than a deck (CMFB loop cut inside the extracted cell, start-up, wake and function with retries), the HD3 and mains tolerance post scripts, measurements, the layout's centroid measurement and extracted-netlist merge (Python) |
 | model/ | the filter model and its bench (Python) |
 | flow/ | the sequencer's OpenROAD flow script, its constraints and its report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, the co-simulation smoke deck, the sequencer's testbenches (tests/logic) and the planted faults |
-| doc/ | datasheet (with the script that plots its curves and fills its tables, and the floorplan estimate's script), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note) |
+| doc/ | datasheet (with the script that plots its curves and fills its tables, and the floorplan estimate's script), design review, OTA characterisation and layout, sequencer, model, design failures, crossings (with their configuration and the script that writes the note), mains tolerance (with the script that writes its table) |
