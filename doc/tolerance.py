@@ -13,14 +13,14 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # figure, heading, format
 COLUMNS = [
     ("trim_code", "Trim code", "{:.0f}"),
-    ("gain10_change_db", "10 Hz gain change (dB)", "{:.3f}"),
+    ("gain10_change_db", "10 Hz gain change (dB)", "{:.4f}"),
     ("im40_dbc", "IM at 40 Hz (dBc)", "{:.1f}"),
     ("hd3_dbc", "HD3 at 30 Hz (dBc)", "{:.1f}"),
     ("rej60_tone_db", "60 Hz out against in (dB)", "{:.2f}"),
-    ("out10_mv", "10 Hz out (mV)", "{:.4g}"),
-    ("out30_uv", "30 Hz out (uV)", "{:.3g}"),
-    ("out40_uv", "40 Hz out (uV)", "{:.3g}"),
-    ("out60_uv", "60 Hz out (uV)", "{:.4g}"),
+    ("out10_mv", "10 Hz out (mV)", "{:.4f}"),
+    ("out30_uv", "30 Hz out (uV)", "{:.2f}"),
+    ("out40_uv", "40 Hz out (uV)", "{:.2f}"),
+    ("out60_uv", "60 Hz out (uV)", "{:.1f}"),
 ]
 
 
@@ -134,9 +134,10 @@ def main(run_dir, note, corners, words):
     form = "%Y-%m-%d %H:%M:%S"
     minutes = (datetime.strptime(finished, form) - datetime.strptime(started, form)).total_seconds() / 60
     rows, failures = table(run_dir, corners, words)
+    jobs = int(stamp(run_dir, "jobs"))
     text = [
         f"From `{stamp(run_dir, 'command')}` of commit {stamp(run_dir, 'commit')}, run from {started} to "
-        f"{finished} ({minutes:.0f} minutes of wall time, {stamp(run_dir, 'jobs')} runs at a time). "
+        f"{finished} ({minutes:.0f} minutes of wall time, {jobs} run{'s' * (jobs != 1)} at a time). "
         "The core is simulated with the extracted OTA cell, and the bias, reset switches, level "
         "shifters and ladder capacitors as schematics.",
         "",
