@@ -65,8 +65,10 @@ and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the 
 the Python model against the transistors at the transistors' trim code. Each bench trims the
 core at 27 C and then measures at the row's temperature. The MILAN datasheet gives every row at
 every corner from this run, with its curves; its operating conditions and physical section
-name the runs they come from. The clean-clone run of 8e97659 (07:21 to 07:39, 18 minutes), with
-documents changed only, gave the same figures in every row.
+name the runs they come from. The clean-clone runs of 8e97659 (07:21 to 07:39, 18 minutes),
+with documents changed only, and of 9fc75e0 (11:37 to 12:08, 31 minutes, beside a five-job
+simulation run on the same machine), which adds the mismatch and mains tolerance benches outside
+the rows, gave the same figures in every row.
 
 | Figure (worst corner) | Limit | Result | Source |
 |---|---|---|---|
