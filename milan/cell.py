@@ -1,32 +1,48 @@
 """Benches of the drawn OTA cell alone, run by signoff as command benches (python3 -m milan.cell NAME)."""
+import dataclasses
 import sys
 from pathlib import Path
 
 from . import measure, netlist, spice
-from .bench import NODE_LOADS, OPTIONS, Corner
+from .bench import NODE_LOADS, ROOT, Corner, bias_only, preamble, trim
+
+# Newton stalled at ss, 0 C and ff, 70 C on the cell with every doublet finger at 5u, even from
+# these nodesets, and met the operating point with a current tolerance of 1 pA. The branches
+# carry 1 to 10 nA, so this is the size of the relative tolerance's own term.
+OP_OPTIONS = ".options abstol=1e-12"
 
 # The lightest and the heaviest ladder node; n5 also drives the 2 pF output load.
 LOADS = {"n5": (NODE_LOADS["n5"], "2p"), "n1": (NODE_LOADS["n1"], None)}
+
+# This configuration's netlist holds the extracted OTA alone. The trim search and the loop deck
+# take these leaf cells from their schematics, and the ladder and core through preamble.
+SCHEMATICS = ("milan_bias", "milan_shift", "milan_reset")
+OUTCM_LIMIT_MV = 50.0
 
 # START POINT
 # Below vdd for vbp and the cmfb node, above vcm for the outputs, as settled at ff, 70 C.
 VBP_DROP = 0.26
 CMFB_DROP = 0.17
 OUTPUT_OFFSET = 0.02
-# Newton stalled at ss, 0 C and ff, 70 C on the cell with every doublet finger at 5u, even from
-# these nodesets, and met the operating point with a current tolerance of 1 pA. The branches
-# carry 1 to 10 nA, so this is the size of the relative tolerance's own term.
-OP_OPTIONS = ".options abstol=1e-12"
 
 
-def reference_bias():
-    """vbp from an ideal 10 nA into four 4u/10u PMOS diodes in series, as milan_bias draws it."""
-    lines = ["iref vbp 0 10n"]
-    nodes = ["vbp", "refp_1", "refp_2", "refp_3", "vdd"]
-    for k in range(4):
-        lines.append(f"xrefp{k + 1} {nodes[k]} vbp {nodes[k + 1]} vdd sg13_lv_pmos w=4u l=10u "
-                     "as=1.36p ad=1.36p ps=8.68u pd=8.68u")
-    return "\n".join(lines) + "\n"
+def with_schematics(corner, folder=ROOT / "spice"):
+    """The corner with a netlist that includes its own and the schematics of SCHEMATICS."""
+    path = Path(corner.folder) / "cells_with_bias.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f".include {corner.netlist}"]
+    lines += [f".include {Path(folder) / (name + '.spice')}" for name in SCHEMATICS]
+    path.write_text("\n".join(lines) + "\n")
+    return dataclasses.replace(corner, netlist=str(path))
+
+
+def worst_common_mode(offsets_mv, limit_mv=OUTCM_LIMIT_MV):
+    """The offset farthest from vcm; fails when it lies beyond limit_mv."""
+    worst = max(offsets_mv.values(), key=abs)
+    if abs(worst) > limit_mv:
+        far = ", ".join(f"{node} {value:.3g} mV" for node, value in offsets_mv.items())
+        raise measure.MeasureError(f"output common mode more than {limit_mv:g} mV from vcm ({far})")
+    return worst
 
 
 def start_point(corner):
@@ -44,12 +60,16 @@ def start_point(corner):
 
 def cmfb(corner):
     """Phase margin of the cell's common-mode loop, opened at the CMFB amplifier's output."""
-    text = Path(corner.netlist).read_text()
-    cell, moved = netlist.open_cmfb(text)
+    cell, moved = netlist.open_cmfb(Path(corner.netlist).read_text())
     print(f"cmfb_gates_moved = {moved}")
-    deck = [f"MILAN OTA cell common-mode loop gain, {corner.folder.name}",
-            f".include {corner.header}", f".include {corner.netlist}", OPTIONS, OP_OPTIONS, cell,
-            f"vdd vdd 0 {corner.vdd}", f"vcm vcm 0 {corner.vcm}", reference_bias()]
+
+    # TRIM
+    full = with_schematics(corner)
+    code = trim(full)
+
+    # LOOP DECK
+    deck = [preamble(full, f"MILAN OTA cell common-mode loop gain, {corner.folder.name}"),
+            OP_OPTIONS, cell, bias_only(corner, code)]
     for node, (side, extra) in LOADS.items():
         deck += [f"xota_{node} vdd 0 vcm vcm vcm vcm {node}p {node}n vcm vbp 0 cmo_{node} cmg_{node} "
                  "milan_ota_open",
@@ -59,17 +79,31 @@ def cmfb(corner):
         if extra:
             deck += [f"cload_{node}p {node}p 0 {extra}", f"cload_{node}n {node}n 0 {extra}"]
     deck.append(start_point(corner))
+
     control = ["set num_threads=1", f"option temp={corner.temp}", "op",
-               "let outcm_mv = ((v(n1p) + v(n1n)) / 2 - v(vcm)) * 1e3",
-               'echo "outcm_mv = $&outcm_mv"']
+               "let vbp_v = v(vbp)",
+               "let iref_na = abs(@n.xbias.xdp4.nsg13_lv_pmos[ids]) * 1e9",
+               'echo "vbp_v = $&vbp_v"', 'echo "iref_na = $&iref_na"']
+    for node in LOADS:
+        control += [f"let outcm_{node}_mv = ((v({node}p) + v({node}n)) / 2 - v(vcm)) * 1e3",
+                    f'echo "outcm_{node}_mv = $&outcm_{node}_mv"']
     for node in LOADS:
         control += [f"alter vinj_{other} ac=0" for other in LOADS if other != node]
         control += [f"alter vinj_{node} ac=1", "ac dec 20 0.1 100meg",
                     f"let loop = -v(cmo_{node})/v(cmg_{node})", f"wrdata loop_{node}.txt loop"]
     deck += [".control"] + control + [".endc", ".end", ""]
-    log = spice.run("\n".join(deck), corner.folder, "cmfb")
-    print(f"outcm_mv = {spice.figures(log)['outcm_mv']:.4g}")
 
+    # A transient operating point fails the run in spice.run.
+    log = spice.run("\n".join(deck), corner.folder, "cmfb")
+    found = spice.figures(log)
+    print(f"vbp_v = {found['vbp_v']:.5g}")
+    print(f"iref_na = {found['iref_na']:.4g}")
+    outcm = {node: found[f"outcm_{node}_mv"] for node in LOADS}
+    for node, value in outcm.items():
+        print(f"outcm_{node}_mv = {value:.4g}")
+    print(f"outcm_mv = {worst_common_mode(outcm):.4g}")
+
+    # LOOP GAIN
     margins = {}
     for node in LOADS:
         freq, loop = spice.table(corner.folder / f"loop_{node}.txt", 1)
