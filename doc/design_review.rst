@@ -210,6 +210,16 @@ signoff/pending until they are built.
      - Severity
      - Fix
      - Covered by
+   * - P5
+     - The cmfb bench of milan_ota fed vbp from an ideal 10 nA into four PMOS diodes, with no
+       trim.
+     - rule
+     - vbp comes from the schematic of milan_bias with its level shifters, at the code that the
+       core's own trim search picks at 27 C; the bench prints the code, vbp and the bias current,
+       and fails on a transient operating point or an output common mode more than 50 mV from
+       vcm.
+     - Row ``cmfb_stability`` of the drawn cell in the sign-off recorded in the README,
+       "Results"; OTA cell layout, "Results".
    * - P7
      - With every NMOS tie row of milan_ota cut to 11 um, N+ lay beyond 20 um of a substrate
        tie and the kit's DRC passed, because its LU.b flags only an N+ shape lying wholly out

@@ -176,14 +176,14 @@ of 2026-12-25 (SIGNOFF PASS).
 | Planted fault (tie rows cut to 11 um) | caught by lub_tie_reach, 4231 um2 |
 
 The common-mode loop margins below come from `signoff sim signoff/milan_ota.toml cmfb` at each
-corner on commit 74445fd. The reference current is the one in the vbp diode of milan_bias at the
+corner on commit 3ac129a. The reference current is the one in the vbp diode of milan_bias at the
 operating point, at the corner's temperature.
 
 | Corner | Trim code | Reference current (nA) | pm_deg, least | n5 remainder and 2 pF | n1 remainder |
 |---|---|---|---|---|---|
-| tt_1v20_27c | 7 | 9.86 | 88.36 | 88.36 | 89.75 |
-| ss_1v08_0c | 12 | 9.90 | 88.49 | 88.49 | 89.70 |
-| ff_1v32_70c | 5 | 11.19 | 89.12 | 89.12 | 90.42 |
+| tt_1v20_27c | 7 | 9.97 | 88.35 | 88.35 | 89.75 |
+| ss_1v08_0c | 12 | 9.96 | 88.49 | 88.49 | 89.70 |
+| ff_1v32_70c | 3 | 11.43 | 89.09 | 89.09 | 90.40 |
 
 The cmfb bench (milan/cell.py) opens the loop at the cmfb net with `open_cmfb` of
 milan/netlist.py, which moves the 16 gates of xmop and xmon in the extracted netlist. vbp comes
@@ -192,12 +192,12 @@ search picks at 27 C with five extracted cells. Each output is loaded once with 
 remainder and 2 pF, and once with the n1 remainder. The injection sits at the amplifier's
 output, so the moved gates' capacitance is left off that node, which flatters the margin
 slightly. The run fails if its operating point comes from the transient fallback or if either
-output common mode lies more than 50 mV from vcm (8.9 mV at ss, 12.6 mV at tt and 22.4 mV at ff
+output common mode lies more than 50 mV from vcm (8.9 mV at ss, 12.6 mV at tt and 22.2 mV at ff
 in these runs).
 
 The earlier bench fed vbp from an ideal 10 nA into a four-high stack of 4u/10u PMOS diodes. It
 gave least margins of 88.36, 88.49 and 89.33 degrees at tt, ss and ff
-(`signoff sim signoff/milan_ota.toml cmfb` on commit 0e5879f).
+(clean-clone sign-off of commit 9fc75e0).
 
 The bench solves its operating point with a current tolerance (abstol) of 1 pA, where the other
 benches use 0.1 pA. With 0.1 pA and every doublet finger at 5u, Newton stalled from the bench's
