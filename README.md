@@ -68,7 +68,10 @@ every corner from this run, with its curves; its operating conditions and physic
 name the runs they come from. The clean-clone runs of 8e97659 (07:21 to 07:39, 18 minutes),
 with documents changed only, and of 9fc75e0 (11:37 to 12:08, 31 minutes, beside a five-job
 simulation run on the same machine), which adds the mismatch and mains tolerance benches outside
-the rows, gave the same figures in every row.
+the rows, gave the same figures in every row. So did the clean-clone run of 1e08d96 (14:58 to
+15:24, 26 minutes), whose drawn-cell cmfb bench takes vbp from milan_bias at the trimmed code
+instead of an ideal 10 nA; that row of milan_ota reads 88.35, 88.49 and 89.09 deg at tt, ss and
+ff.
 
 | Figure (worst corner) | Limit | Result | Source |
 |---|---|---|---|
