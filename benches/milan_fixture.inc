@@ -24,19 +24,19 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
 
-xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
+xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm_n hold_dm_n trim0 trim1 trim2 trim3 milan_core
 
 * TEMPERATURE SENSE
 * Reads the temperature in force, so the control block can return to the row's after trimming.
 btemp temp_sense 0 v=temper
 
 * ENABLE AND HOLDS
-* Enable high through the sequencer's 1 kohm output bridge with 100 fF of pin and wire, holds low,
+* Enable high through the sequencer's 1 kohm output bridge with 100 fF of pin and wire, holds released,
 * as the sequencer leaves them once ready; the power-down deck alters them after the trim.
 * Last in the file, where each deck had them: placed before the trim pins they moved the edge at
 * tt, 70 C by 0.016% through the solver's ordering alone.
 ven en_s 0 {vddd}
 ren en_s en_a 1k
 cen en_a 0 100f
-vhcm hold_cm 0 0
-vhdm hold_dm 0 0
+vhcm hold_cm_n 0 {vddd}
+vhdm hold_dm_n 0 {vddd}

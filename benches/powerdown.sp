@@ -16,8 +16,8 @@ set num_threads=1
 * The operating point in power-down may come from the transient fallback, so the current is read
 * from 10 ms on, when every clamped node has settled.
 alter ven dc = 0
-alter vhcm dc = $trim_supply
-alter vhdm dc = $trim_supply
+alter vhcm dc = 0
+alter vhdm dc = 0
 tran 20u 30m 0 50u
 meas tran ipd_core avg i(vdd) from=10m to=30m
 meas tran ipd_logic avg i(vddd) from=10m to=30m

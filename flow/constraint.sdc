@@ -13,9 +13,9 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # recovery and removal checks, while the two-stage synchroniser covers an
 # arbitrary arrival.
 set_input_delay $io_delay -clock clk [get_ports en]
-set_output_delay $io_delay -clock clk [get_ports {en_a hold_cm hold_dm ready}]
+set_output_delay $io_delay -clock clk [get_ports {en_a hold_cm_n hold_dm_n ready}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en}]
-set_load 0.01 [get_ports {en_a hold_cm hold_dm ready}]
+set_load 0.01 [get_ports {en_a hold_cm_n hold_dm_n ready}]
 
 # DERATE
 set_timing_derate -early -cell_delay 0.95

@@ -214,15 +214,15 @@ rsp srcp inp 10k
 rsn srcn inn 10k
 clp outp 0 2p
 cln outn 0 2p
-{trim_pins(corner, code)}xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3 milan_core
+{trim_pins(corner, code)}xcore vdd 0 vddd vcm inp inn outp outn en_a hold_cm_n hold_dm_n trim0 trim1 trim2 trim3 milan_core
 """
 
 
 def fixture(corner, code, en=True, hold=False):
     """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
     return supplies(corner) + f"""vsig sig 0 dc 0 ac 1
-{enable(corner, en)}vhcm hold_cm 0 {corner.vddd if hold else 0}
-vhdm hold_dm 0 {corner.vddd if hold else 0}
+{enable(corner, en)}vhcm hold_cm_n 0 {0 if hold else corner.vddd}
+vhdm hold_dm_n 0 {0 if hold else corner.vddd}
 """ + driven_core(corner, code)
 
 
@@ -341,10 +341,10 @@ def whole(corner, code, signal):
 vclk clk_s 0 pulse(0 {corner.vddd} 0.25m 200n 200n 0.4998m 1m)
 ren en_s en 1k
 rclk clk_s clk 1k
-xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig library="{COSIM}"
+xseq vddd 0 en clk en_a hold_cm_n hold_dm_n ready milan_seq_dig library="{COSIM}"
 cen en_a 0 {EN_LOAD}
-chcm hold_cm 0 {EN_LOAD}
-chdm hold_dm 0 {EN_LOAD}
+chcm hold_cm_n 0 {EN_LOAD}
+chdm hold_dm_n 0 {EN_LOAD}
 {signal}
 """ + driven_core(corner, code)
 

@@ -3,8 +3,8 @@ module milan_seq (
   input  logic clk,
   input  logic en,
   output logic en_a,
-  output logic hold_cm,
-  output logic hold_dm,
+  output logic hold_cm_n,  // low while the common-mode switches are held closed
+  output logic hold_dm_n,  // low while the differential switch is held closed
   output logic ready
 );
 
@@ -34,18 +34,19 @@ module milan_seq (
   end
 
   // Outputs are decoded from count_next so that each one is a flop that
-  // switches on the same edge as the counter reaches its value.
+  // switches on the same edge as the counter reaches its value. Every output
+  // is low in reset, so the core's power-down state is the all-zero one.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      count   <= '0;
-      hold_cm <= 1'b1;
-      hold_dm <= 1'b1;
-      ready   <= 1'b0;
+      count     <= '0;
+      hold_cm_n <= 1'b0;
+      hold_dm_n <= 1'b0;
+      ready     <= 1'b0;
     end else begin
-      count   <= count_next;
-      hold_cm <= count_next < CountReleaseCm;
-      hold_dm <= count_next < CountReleaseDm;
-      ready   <= count_next == CountReady;
+      count     <= count_next;
+      hold_cm_n <= count_next >= CountReleaseCm;
+      hold_dm_n <= count_next >= CountReleaseDm;
+      ready     <= count_next == CountReady;
     end
   end
 

@@ -1,10 +1,10 @@
 * MILAN core: ladder, bias and the level shifters from the sequencer's supply
-.subckt milan_core vdd vss vddd vcm inp inn outp outn en_a hold_cm hold_dm trim0 trim1 trim2 trim3
+.subckt milan_core vdd vss vddd vcm inp inn outp outn en_a hold_cm_n hold_dm_n trim0 trim1 trim2 trim3
 
 * LEVEL SHIFTERS
 xsen vdd vddd vss en_a en_a_h en_a_hb milan_shift
-xscm vdd vddd vss hold_cm hold_cm_h hold_cm_hb milan_shift
-xsdm vdd vddd vss hold_dm hold_dm_h hold_dm_hb milan_shift
+xscm vdd vddd vss hold_cm_n hold_cm_nh hold_cm_h milan_shift
+xsdm vdd vddd vss hold_dm_n hold_dm_nh hold_dm_h milan_shift
 xst0 vdd vddd vss trim0 trim0_h trim0_hb milan_shift
 xst1 vdd vddd vss trim1 trim1_h trim1_hb milan_shift
 xst2 vdd vddd vss trim2 trim2_h trim2_hb milan_shift

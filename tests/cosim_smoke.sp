@@ -9,15 +9,15 @@ Ven en 0 PWL(0 0 10.6m 0 10.6002m {vddd} 200m {vddd} 200.0002m 0 230.3m 0 230.30
 Vclk clk 0 PULSE(0 {vddd} 0.25m 200n 200n 0.4998m 1m)
 
 * SEQUENCER WITH LEVEL-SHIFTER LOADS
-xseq vddd 0 en clk en_a hold_cm hold_dm ready milan_seq_dig
+xseq vddd 0 en clk en_a hold_cm_n hold_dm_n ready milan_seq_dig
 Cen_a en_a 0 10f
-Chold_cm hold_cm 0 10f
-Chold_dm hold_dm 0 10f
+Chold_cm hold_cm_n 0 10f
+Chold_dm hold_dm_n 0 10f
 Cready ready 0 10f
 
 .control
 set num_threads=1
-save v(en) v(en_a) v(hold_cm) v(hold_dm) v(ready)
+save v(en) v(en_a) v(hold_cm_n) v(hold_dm_n) v(ready)
 tran 10u 250m
 
 * Every measure starts from an out-of-range value, so one that finds no
@@ -38,22 +38,22 @@ let t_en_a_again = -1
 
 * RESET STATE BEFORE EN
 meas tran idle_en_a find v(en_a) at=5m
-meas tran idle_hold_cm find v(hold_cm) at=5m
-meas tran idle_hold_dm find v(hold_dm) at=5m
+meas tran idle_hold_cm find v(hold_cm_n) at=5m
+meas tran idle_hold_dm find v(hold_dm_n) at=5m
 meas tran idle_ready find v(ready) at=5m
 
 * WAKE-UP
 meas tran t_on when v(en)=half rise=1
 meas tran t_en_a when v(en_a)=half rise=1
-meas tran t_hold_cm when v(hold_cm)=half fall=1
-meas tran t_hold_dm when v(hold_dm)=half fall=1
+meas tran t_hold_cm when v(hold_cm_n)=half rise=1
+meas tran t_hold_dm when v(hold_dm_n)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 
 * POWER-DOWN
 meas tran t_off when v(en)=half fall=1
 meas tran t_en_a_off when v(en_a)=half fall=1
-meas tran t_hold_cm_off when v(hold_cm)=half rise=1 td=150m
-meas tran t_hold_dm_off when v(hold_dm)=half rise=1 td=150m
+meas tran t_hold_cm_off when v(hold_cm_n)=half fall=1 td=150m
+meas tran t_hold_dm_off when v(hold_dm_n)=half fall=1 td=150m
 meas tran t_ready_off when v(ready)=half fall=1
 
 * SECOND WAKE-UP
@@ -73,7 +73,7 @@ let en_a_again_ms = (t_en_a_again - t_again) * 1e3
 * CHECKS
 let failures = 0
 let failures = failures + (idle_en_a gt half) + (idle_ready gt half)
-let failures = failures + (idle_hold_cm lt half) + (idle_hold_dm lt half)
+let failures = failures + (idle_hold_cm gt half) + (idle_hold_dm gt half)
 let failures = failures + (en_a_ms le 0) + (en_a_ms gt 2)
 let failures = failures + (hold_cm_ms lt 31) + (hold_cm_ms gt 32)
 let failures = failures + (hold_dm_ms lt 46) + (hold_dm_ms gt 47)

@@ -20,21 +20,21 @@ module milan_seq_reset_tb;
   // Both instances share the clock. Neither has an initial block, so every
   // flop holds x until its own en falls.
   milan_seq power_up (
-    .clk     (clk),
-    .en      (en_power_up),
-    .en_a    (out_power_up[3]),
-    .hold_cm (out_power_up[2]),
-    .hold_dm (out_power_up[1]),
-    .ready   (out_power_up[0])
+    .clk       (clk),
+    .en        (en_power_up),
+    .en_a      (out_power_up[3]),
+    .hold_cm_n (out_power_up[2]),
+    .hold_dm_n (out_power_up[1]),
+    .ready     (out_power_up[0])
   );
 
   milan_seq late (
-    .clk     (clk),
-    .en      (en_late),
-    .en_a    (out_late[3]),
-    .hold_cm (out_late[2]),
-    .hold_dm (out_late[1]),
-    .ready   (out_late[0])
+    .clk       (clk),
+    .en        (en_late),
+    .en_a      (out_late[3]),
+    .hold_cm_n (out_late[2]),
+    .hold_dm_n (out_late[1]),
+    .ready     (out_late[0])
   );
 
   // CLOCK
@@ -50,7 +50,7 @@ module milan_seq_reset_tb;
       if ($isunknown(outputs[bit_index])) begin
         unknown_outputs += 1;
         if (unknown_outputs <= MaxReports)
-          $display("UNKNOWN %s output %0d at %0.3f ms: {en_a, hold_cm, hold_dm, ready} = %b",
+          $display("UNKNOWN %s output %0d at %0.3f ms: {en_a, hold_cm_n, hold_dm_n, ready} = %b",
                    name, 3 - bit_index, $realtime / 1000.0, outputs);
       end
     end

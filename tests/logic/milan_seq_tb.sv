@@ -17,7 +17,7 @@ module milan_seq_tb;
 
   logic clk = 1'b0;
   logic en  = 1'b1;  // dropped at 100 us to leave the unknown power-up state
-  logic en_a, hold_cm, hold_dm, ready;
+  logic en_a, hold_cm_n, hold_dm_n, ready;
 
   int      edges;
   int      samples;
@@ -25,12 +25,12 @@ module milan_seq_tb;
   realtime last_cause;
 
   milan_seq dut (
-    .clk     (clk),
-    .en      (en),
-    .en_a    (en_a),
-    .hold_cm (hold_cm),
-    .hold_dm (hold_dm),
-    .ready   (ready)
+    .clk       (clk),
+    .en        (en),
+    .en_a      (en_a),
+    .hold_cm_n (hold_cm_n),
+    .hold_dm_n (hold_dm_n),
+    .ready     (ready)
   );
 
   // CLOCK
@@ -50,7 +50,7 @@ module milan_seq_tb;
     count = edges_seen - SyncEdges;
     if (count < 0) count = 0;
     if (count > CountReady) count = CountReady;
-    return {edges_seen >= SyncEdges, count < CountReleaseCm, count < CountReleaseDm,
+    return {edges_seen >= SyncEdges, count >= CountReleaseCm, count >= CountReleaseDm,
             count == CountReady};
   endfunction
 
@@ -59,12 +59,12 @@ module milan_seq_tb;
     logic [3:0] want;
     logic [3:0] got;
     want = expected(edges);
-    got  = {en_a, hold_cm, hold_dm, ready};
+    got  = {en_a, hold_cm_n, hold_dm_n, ready};
     samples += 1;
     if (got !== want) begin
       failures += 1;
       if (failures <= MaxReports)
-        $display("MISMATCH %s at %0.3f ms, %0d edges: {en_a, hold_cm, hold_dm, ready} = %b, model %b",
+        $display("MISMATCH %s at %0.3f ms, %0d edges: {en_a, hold_cm_n, hold_dm_n, ready} = %b, model %b",
                  where, $realtime / 1000.0, edges, got, want);
     end
   endtask
@@ -82,12 +82,12 @@ module milan_seq_tb;
   // Every output change must follow a rising clock edge or a falling en.
   always @(posedge clk or negedge en) last_cause = $realtime;
 
-  always @(en_a or hold_cm or hold_dm or ready) begin
+  always @(en_a or hold_cm_n or hold_dm_n or ready) begin
     if ($realtime > Settle && $realtime - last_cause > Settle) begin
       failures += 1;
       if (failures <= MaxReports)
-        $display("STRAY EVENT at %0.3f ms: {en_a, hold_cm, hold_dm, ready} = %b",
-                 $realtime / 1000.0, {en_a, hold_cm, hold_dm, ready});
+        $display("STRAY EVENT at %0.3f ms: {en_a, hold_cm_n, hold_dm_n, ready} = %b",
+                 $realtime / 1000.0, {en_a, hold_cm_n, hold_dm_n, ready});
     end
   end
 
