@@ -210,6 +210,20 @@ signoff/pending until they are built.
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - wake did not finish at ff_1v32_0c and at the two passive crossings of tt, nor the loaded
+       start-up at tt_rbcs_cwcs_27c, with any integration setting; the hold lines rose from 0 V
+       about 0.5 us into every whole-circuit run, and the power-down operating point fell back to
+       a transient one at tt and ss.
+     - serious
+     - Part fixed. The holds are active low in the RTL and the core closes its switches on the
+       shifted complement, so every sequencer output is 0 V in reset and the operating point is
+       the reset state (Design failures, "Sequencer hold lines started low in co-simulation").
+       Still open: the transient fallback in power-down at tt and ss, the list of integration
+       settings with its crawl guard, and the leakage shunt with its comparison run. The shunt
+       must hold no gate, and in power-down the cmfb gate of milan_ota is held by no device yet.
+     - Benches ``wake``, ``func`` and ``startup`` at three corners in the sign-off recorded in the
+       README, "Results"; the open items ``power_down_op`` and ``crossings`` in signoff/pending.
    * - P5
      - The cmfb bench of milan_ota fed vbp from an ideal 10 nA into four PMOS diodes, with no
        trim.

@@ -135,12 +135,12 @@ and both holds keep every node pair at vcm. After en rises:
 | Event | Clock edge after en | Time after en |
 |---|---|---|
 | en_a rises, bias and OTAs start | 2 | 1 to 2 ms |
-| hold_cm falls, node pairs leave vcm | 32 | 31 to 32 ms |
-| hold_dm falls, p and n of each node part | 47 | 46 to 47 ms |
+| hold_cm_n rises, node pairs leave vcm | 32 | 31 to 32 ms |
+| hold_dm_n rises, p and n of each node part | 47 | 46 to 47 ms |
 | ready rises | 122 | 121 to 122 ms |
 
 en falling clears every output without a clock, within 1 us. The bias reaches 2% of its
-current within about 1.2 ms of en_a at every corner, so the 29 ms before hold_cm falls leave a
+current within about 1.2 ms of en_a at every corner, so the 29 ms before hold_cm_n rises leave a
 wide margin. The output settles within 0.5 mV of its final value before ready rises.
 
 ![wake transient](wake.png)

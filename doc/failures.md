@@ -5,6 +5,8 @@ Each failure met while building MILAN, with its cause and fix.
 ## Sequencer hold lines started low in co-simulation
 hold_cm and hold_dm sat at 0 until the first clock edge, because the compiled model sees no falling edge on en at time zero and so never applies the asynchronous reset. The co-simulation wrapper now starts both hold flops at 1 in an initial block. The product RTL is unchanged, since en must be low while vddd ramps up.
 
+The initial block only moved the problem: d_cosim still gave the hold lines 0 V in the operating point and raised them about 0.5 us into every whole-circuit run, as the reset switches closed on their capacitors, and the wake transients crawled there at two passive crossings. The holds are now active low (hold_cm_n and hold_dm_n), the core closes its switches on the shifted complement, and the wrapper has no initial block. Every sequencer output is 0 V in reset, so the operating point is the reset state and nothing moves at the first evaluation. With that change alone, wake and the loaded start-up at tt, ss and ff each finished on their first integration setting (`signoff sim` of wake and startup at the three corners, ready 121.25 ms at each, settling error 0.038, 0.107 and 0.060 mV at tt, ss and ff).
+
 ## vlnggen wrote a library named ".so"
 vlnggen names its output after an argument ending in .v, so with .sv sources it wrote a bare ".so". The make rule renames it, and fails with the vlnggen log when it is missing.
 

@@ -5,15 +5,17 @@ synchroniser whose flops clear asynchronously while en is low. The second stage 
 directly, so the bias starts 1 to 2 ms after en. A 7-bit counter then counts clock edges and
 stops at 120. The hold and ready outputs are flops loaded from the counter's next value, so
 each switches on the edge where the counter reaches its count and none can glitch. en low
-clears every flop at once, so all outputs return to reset without a clock.
+clears every flop at once, so all outputs return to reset without a clock. Every output is low
+in reset, and the holds are active low, so the macro's power-down state is the one in which
+every line from the sequencer sits at 0 V.
 
 | Port | Direction | Reset (en low) | Function |
 |---|---|---|---|
 | clk | input | | 1 kHz clock |
 | en | input | | enable, asynchronous, active high |
 | en_a | output | 0 | bias enable, second synchroniser stage |
-| hold_cm | output | 1 | p and n of every node to vcm, released at count 30 |
-| hold_dm | output | 1 | p to n of every node, released at count 45 |
+| hold_cm_n | output | 0 | low holds p and n of every node at vcm, released (high) at count 30 |
+| hold_dm_n | output | 0 | low holds p to n of every node, released (high) at count 45 |
 | ready | output | 0 | raised at count 120 |
 
 Yosys (`read_slang rtl/milan_seq.sv; synth -top milan_seq`) maps it to 51 cells, 12 of them
@@ -22,16 +24,15 @@ flops.
 ## Co-simulation
 
 The wrapper milan_seq_cosim has one input vector `in_vec = {en, clk}` and one output vector
-`out_vec = {en_a, hold_cm, hold_dm, ready}`, and the d_cosim instance lists the bits most
+`out_vec = {en_a, hold_cm_n, hold_dm_n, ready}`, and the d_cosim instance lists the bits most
 significant first. `make cosim` builds build/cosim/milan_seq_cosim.so with `ngspice vlnggen`
 in about 13 s. spice/milan_seq_dig.spice holds the bridges and the d_cosim instance as the
-subcircuit `milan_seq_dig vddd vss en clk en_a hold_cm hold_dm ready`.
+subcircuit `milan_seq_dig vddd vss en clk en_a hold_cm_n hold_dm_n ready`.
 
 - Input bridges switch at vddd/2 with 100 ns delays, d_cosim adds 200 ns, and the output
   bridges ramp in 200 ns to the parameter vddd. The vddd pin carries no current.
-- d_cosim starts every output at 0 V in the operating point. The wrapper's initial block loads
-  the hold flops with 1, because the compiled model sees no falling edge on en at time zero;
-  both hold lines are high 0.4 us after the start.
+- d_cosim starts every output at 0 V in the operating point, which is also every output's
+  reset value, so nothing moves when the sequencer is first evaluated.
 - The library path is a parameter of the subcircuit; the whole-circuit benches pass the
   absolute path under build/cosim.
 
@@ -69,8 +70,8 @@ stops at 120.
 | Output | Expected, in edges since en rose |
 |---|---|
 | en_a | high from edge 2 |
-| hold_cm | low from edge 32 (count 30) |
-| hold_dm | low from edge 47 (count 45) |
+| hold_cm_n | high from edge 32 (count 30) |
+| hold_dm_n | high from edge 47 (count 45) |
 | ready | high from edge 122 (count 120) |
 
 With en low every output is at its reset value. The bench checks:
