@@ -55,41 +55,39 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-The clean-clone `.ci/run` of commit bf78e92 on 2026-12-25 (06:40 to 06:57, 17 minutes) ended
-with SIGNOFF PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase
-margin with its ladder load, the project's own LU.b and wide-metal spacing rows, an area goal)
-and milan, every row met at every corner. Every OTA in it is the extracted common-centroid cell
-(Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters and
-the ladder's own capacitors and wire loads are schematic. The sequencer's rows come from its RTL
-and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the model row from
-the Python model against the transistors at the transistors' trim code. Each bench trims the
-core at 27 C and then measures at the row's temperature. The MILAN datasheet gives every row at
-every corner from this run, with its curves; its operating conditions and physical section
-name the runs they come from. The clean-clone runs of 8e97659 (07:21 to 07:39, 18 minutes),
-with documents changed only, and of 9fc75e0 (11:37 to 12:08, 31 minutes, beside a five-job
-simulation run on the same machine), which adds the mismatch and mains tolerance benches outside
-the rows, gave the same figures in every row. So did the clean-clone run of 1e08d96 (14:58 to
-15:24, 26 minutes), whose drawn-cell cmfb bench takes vbp from milan_bias at the trimmed code
-instead of an ideal 10 nA; that row of milan_ota reads 88.35, 88.49 and 89.09 deg at tt, ss and
-ff.
+The clean-clone `.ci/run` of commit ff2081a on 2026-12-25 (15:25 to 15:51, 27 minutes, beside
+three crossing simulations on the same machine) ended with SIGNOFF PASS for both
+configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its ladder load and vbp
+from milan_bias at the trimmed code, the project's own LU.b and wide-metal spacing rows, an area
+goal) and milan, every row met at every corner. Every OTA in it is the extracted common-centroid
+cell (Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters
+and the ladder's own capacitors and wire loads are schematic. The sequencer's rows come from its
+RTL and gate-level mapping in Icarus and from its routed layout in OpenSTA, and the model row
+from the Python model against the transistors at the transistors' trim code. Each bench trims
+the core at 27 C and then measures at the row's temperature. The MILAN datasheet gives every row
+at every corner from this run, with its curves; its operating conditions and physical section
+name the runs they come from. In this run the sequencer's holds are active low, so every
+sequencer output is 0 V in reset, and wake, function and start-up each finished on the first
+integration setting that their bench tries at every corner. The drawn cell's cmfb row reads
+88.35, 88.49 and 89.09 deg at tt, ss and ff.
 
 | Figure (worst corner) | Limit | Result | Source |
 |---|---|---|---|
-| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.26 to 46.10 | transistors, extracted OTA |
-| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.59 | transistors, extracted OTA |
+| edge, 0 to 70 C at each corner (Hz) | 40 to 50 | 44.17 to 46.10 | transistors, extracted OTA |
+| rejection at 60 Hz, 0 to 70 C (dB) | at least 30 | 43.55 | transistors, extracted OTA |
 | rejection at 60 Hz, 30 mismatch samples at each corner (dB) | at least 30 | 42.02 | transistors, extracted OTA |
-| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.84 | transistors, extracted OTA |
-| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -68.91 | transistors, extracted OTA |
+| input-referred noise, 0.5 to 40 Hz (uVrms) | at most 40 | 33.86 | transistors, extracted OTA |
+| HD3, 20 mVpp at 10 Hz (dBc) | at most -50 | -69.23 | transistors, extracted OTA |
 | active supply current at tt (uA) | at most 1.5 | 0.423 | transistors, extracted OTA |
-| power-down current at ff, 70 C (nA) | at most 50 | 28.6 | transistors, extracted OTA |
+| power-down current at ff, 70 C (nA) | at most 50 | 28.9 | transistors, extracted OTA |
 | ready after en (ms) | at most 150 | 121.25 | transistors, extracted OTA |
-| settling error at ready (mV) | at most 0.5 | 0.109 | transistors, extracted OTA |
-| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.87 | transistors, extracted OTA |
+| settling error at ready (mV) | at most 0.5 | 0.107 | transistors, extracted OTA |
+| whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.85 | transistors, extracted OTA |
 | CMFB phase margin in the ladder (deg) | at least 60 | 88.36 | transistors, extracted OTA |
-| bias start-up to 2% (ms) | at most 20 | 1.145 | transistors, extracted OTA |
-| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0296 | model and transistors |
+| bias start-up to 2% (ms) | at most 20 | 1.141 | transistors, extracted OTA |
+| model against transistors, 60 Hz rejection (dB) | at most 3 | 0.0806 | model and transistors |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gates, Icarus |
-| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.302, 0.127 | routed layout, OpenSTA |
+| sequencer slack at slow and fast corners, 5% derate (ns) | at least 0 | 0.305, 0.127 | routed layout, OpenSTA |
 | drawn cell: N+ beyond 20 um of a tie (um2), wide-metal spacing violations | 0 | 0, 0 | drawn layout |
 
 The kit's KLayout deck, which signoff's drc runs on the drawn cell, checks LU.b only for N+
