@@ -1,4 +1,4 @@
-MILAN power-down current, enable low and both holds high
+MILAN power-down current, enable low and both holds active
 
 .include ../spice/milan_ladder.spice
 .include ../spice/milan_core.spice
