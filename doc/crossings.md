@@ -78,8 +78,7 @@ tail margin or the trim code, so they are held to the MILAN design review (D5 an
 
 Written by hand for the run of 2026-12-25 15:25 to 16:23 on the common-centroid cell (the tree
 of commit 98093c9, whose circuit is that of ff2081a), the first with the sequencer's holds active
-low, and kept by doc/crossings.py when it rewrites the sections
-above. The run shared the machine with a clean-clone CI run for its first 26 minutes.
+low, and kept by doc/crossings.py when it rewrites the sections above. The run shared the machine with a clean-clone CI run for its first 26 minutes.
 
 - Every bench that finished met its row. Wake stops at three crossings:
   - At `tt_rwcs_cbcs_27c` and `tt_rbcs_cwcs_27c` it crawled with each of the three integration
