@@ -103,11 +103,11 @@ Known limits:
   27 to 70 C, mostly because the bias current rises faster than UT there (Design failures,
   "Edge drift at ff, 70 C").
 - The filter clips near 50 mVpp of input at the edge and 100 mVpp at 60 Hz (Ports).
-- Whole-circuit transients that start in power-down can crawl in ngspice at the co-simulated
-  sequencer's events. The benches stop a crawl by a point count and retry with up to three
+- Whole-circuit transients that start in power-down can crawl in ngspice at the clock's edges
+  while the bias is off. The benches stop a crawl by a point count and retry with up to three
   integration settings. In the crossings run outside the corners (MILAN crossings) wake crawled
-  with every setting at two of nine crossings (passives crossed at tt), so those two are not
-  shown.
+  with every setting at two of nine crossings (passives crossed at tt) and did not finish within
+  30 minutes at a third (ss, 1.08 V, 70 C), so those three are not shown.
 - The sequencer flow's DRC count leaves out the kit's minimum density and coverage rules, which
   chip fill meets.
 - With vddd at 0 V and vdd up the level shifters hold no defined state; vddd must be present
