@@ -287,3 +287,12 @@ signoff/pending until they are built.
        from the bias to the sequencer is left for a later version.
      - Bench ``recovery`` at three corners (``make operating``); MILAN datasheet, "Operating
        conditions".
+   * - Q2
+     - A reference taken late in the wake transient reads whatever ringing is left there, and
+       in the planned 50 Hz mode would fail a passing circuit.
+     - serious
+     - The wake bench takes the settled output from the running core's DC solution with the same
+       code and the same 10 mV input, and checks that operating point (output common mode within
+       50 mV of vcm, vbp current 5 to 20 nA). The trim search's operating points get the same
+       check.
+     - Row ``wake_settling`` in the sign-off recorded in the README, "Results".

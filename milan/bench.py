@@ -226,12 +226,43 @@ vhdm hold_dm_n 0 {0 if hold else corner.vddd}
 """ + driven_core(corner, code)
 
 
+# OPERATING POINT CHECK
+# A failed operating point can end in a state that is no equilibrium of the running core (output
+# common mode at 0.11 V, the start-up node half on). The vbp diode carries 9.96 to 11.43 nA at
+# the trimmed codes of the three corners (the drawn cell's cmfb bench), and the trim scales it by
+# 0.76 to 1.36 of code 6, so the range below holds every code and still catches a core that is off
+# or half on. It is read at the stack's top device, which the planted vbp diode fault keeps.
+OUTCM_LIMIT_MV = 50.0
+IREF_RANGE_NA = (5.0, 20.0)
+OP_PRINT = """op
+let outcm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+let iref_na = abs(@n.xcore.xbias.xdp1.nsg13_lv_pmos[ids]) * 1e9
+echo "outcm_mv = $&outcm_mv"
+echo "iref_na = $&iref_na"
+"""
+
+
+def check_running(log, name):
+    """Fail unless the operating point in log is that of a running core."""
+    found = spice.figures(log)
+    if "outcm_mv" not in found or "iref_na" not in found:
+        raise spice.SimulationError(f"{name}: the operating point check printed no figures")
+    outcm, iref = found["outcm_mv"], found["iref_na"]
+    if abs(outcm) > OUTCM_LIMIT_MV:
+        raise measure.MeasureError(f"{name}: operating point with the output common mode "
+                                   f"{outcm:.3g} mV from vcm")
+    if not IREF_RANGE_NA[0] <= iref <= IREF_RANGE_NA[1]:
+        raise measure.MeasureError(f"{name}: operating point with a reference current of "
+                                   f"{iref:.3g} nA")
+    return found
+
+
 def edge_of_code(corner, code, folder):
     """Edge at 27 C of one trim code."""
     deck = preamble(corner, f"MILAN trim code {code}") + fixture(corner, code)
-    deck += f".control\noption temp=27\n{TRIM_SWEEP}\nlet h = mag(v(outp)-v(outn))\n"
+    deck += f".control\noption temp=27\n{OP_PRINT}{TRIM_SWEEP}\nlet h = mag(v(outp)-v(outn))\n"
     deck += f"wrdata trim_{code}.txt h\n.endc\n.end\n"
-    spice.run(deck, folder, f"trim_{code}")
+    check_running(spice.run(deck, folder, f"trim_{code}"), f"trim code {code}")
     freq, mag = spice.table(folder / f"trim_{code}.txt", 1)
     return measure.edge_hz(freq, mag)
 
@@ -364,19 +395,37 @@ wrdata whole.txt vo v(ready) idd
     return deck
 
 
+WAKE_INPUT = "10m"
+
+
+def settled_output(corner, code):
+    """Differential output of the running core at its DC solution, with the wake bench's input.
+
+    A value read late in the wake transient would take in whatever slow ringing is left then.
+    """
+    deck = preamble(corner, "MILAN settled output") + fixture(corner, code).replace(
+        "vsig sig 0 dc 0 ac 1", f"vsig sig 0 dc {WAKE_INPUT}")
+    deck += f""".control
+{OP_PRINT}let settled_mv = (v(outp) - v(outn)) * 1e3
+echo "settled_mv = $&settled_mv"
+.endc
+.end
+"""
+    return check_running(spice.run(deck, corner.folder, "settled"), "settled output")["settled_mv"] / 1e3
+
+
 def wake(corner):
     """Ready time after en, and the output's distance from its settled value when ready rises."""
     code = trim(corner)
-    stop = EN_AT + 0.26
-    # The 10 mV input ramps in during power-down, before en rises. Applied from the start it
-    # left the transient crawling at 0.5 us at tt as the hold lines rose.
-    signal = f"vsig sig 0 pwl(0 0 {EN_AT * 0.2} 0 {EN_AT * 0.7} 10m)"
+    settled = settled_output(corner, code)
+    stop = EN_AT + 0.13
+    # The input ramps to its DC value in power-down, before en rises.
+    signal = f"vsig sig 0 pwl(0 0 {EN_AT * 0.2} 0 {EN_AT * 0.7} {WAKE_INPUT})"
     deck = whole_deck(corner, code, "MILAN wake-up through the sequencer", signal, stop)
     run_from_power_down(deck, corner.folder, "wake", settings_for("whole", corner.process))
     t, vo, ready, idd = spice.table(corner.folder / "whole.txt", 3)
     check_asleep(t, idd, "wake")
     t_ready = measure.crossing_time(t, ready, corner.vddd / 2, rising=True, after=EN_AT)
-    settled = measure.mean_current(t, vo, EN_AT + 0.23, stop)
     error = abs(np.interp(t_ready, t, vo) - settled)
     print(f"ready_ms = {(t_ready - EN_AT) * 1e3:.5g}")
     print(f"settle_err_mv = {error * 1e3:.4g}")

@@ -1,6 +1,6 @@
 import pytest
 
-from milan import bench, spice
+from milan import bench, measure, spice
 
 DECK = """title
 .options method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7
@@ -42,3 +42,23 @@ def test_guard_replaces_the_one_tran_line():
 def test_guard_refuses_two_tran_lines():
     with pytest.raises(spice.SimulationError):
         bench.guarded(DECK.replace("tran 50u 0.5 0 50u", "tran 50u 0.5 0 50u\ntran 1u 1m"))
+
+
+def running(outcm, iref):
+    return f"outcm_mv = {outcm}\niref_na = {iref}\n"
+
+
+def test_running_core_passes_its_check():
+    found = bench.check_running(running(12.6, 9.97), "trim code 7")
+    assert found["iref_na"] == pytest.approx(9.97)
+
+
+@pytest.mark.parametrize("outcm, iref", [(-340.0, 9.9), (60.0, 9.9), (12.0, 0.4), (12.0, 25.0)])
+def test_wrong_state_stops_the_bench(outcm, iref):
+    with pytest.raises(measure.MeasureError):
+        bench.check_running(running(outcm, iref), "trim code 7")
+
+
+def test_missing_check_is_a_failure():
+    with pytest.raises(spice.SimulationError):
+        bench.check_running("outcm_mv = 1.0\n", "trim code 7")
