@@ -55,9 +55,8 @@ compressed by 4.2 dB). Mains pickup at the input must stay within that.
 
 ## Results
 
-The clean-clone `.ci/run` of commit ff2081a on 2026-12-25 (15:25 to 15:51, 27 minutes, beside
-three crossing simulations on the same machine) ended with SIGNOFF PASS for both
-configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its ladder load and vbp
+The clean-clone `.ci/run` of commit 59c9beb on 2026-12-25 (16:40 to 17:00, 20 minutes) ended
+with SIGNOFF PASS for both configurations: milan_ota (DRC clean, LVS match, CMFB phase margin with its ladder load and vbp
 from milan_bias at the trimmed code, the project's own LU.b and wide-metal spacing rows, an area
 goal) and milan, every row met at every corner. Every OTA in it is the extracted common-centroid
 cell (Magic's netlist with its fingers merged). The bias, the reset switches, the level shifters
@@ -68,8 +67,11 @@ the core at 27 C and then measures at the row's temperature. The MILAN datasheet
 at every corner from this run, with its curves; its operating conditions and physical section
 name the runs they come from. In this run the sequencer's holds are active low, so every
 sequencer output is 0 V in reset, and wake, function and start-up each finished on the first
-integration setting that their bench tries at every corner. The drawn cell's cmfb row reads
-88.35, 88.49 and 89.09 deg at tt, ss and ff.
+integration setting that their bench tries at every corner, and the wake bench's settled value
+is the running core's DC solution with the same code and input. The drawn cell's cmfb row reads
+88.35, 88.49 and 89.09 deg at tt, ss and ff. The run of ff2081a (15:25 to 15:51), with the
+settled value read late in the wake transient, gave the same figures except a settling error of
+0.107 mV at most.
 
 | Figure (worst corner) | Limit | Result | Source |
 |---|---|---|---|
@@ -81,7 +83,7 @@ integration setting that their bench tries at every corner. The drawn cell's cmf
 | active supply current at tt (uA) | at most 1.5 | 0.423 | transistors, extracted OTA |
 | power-down current at ff, 70 C (nA) | at most 50 | 28.9 | transistors, extracted OTA |
 | ready after en (ms) | at most 150 | 121.25 | transistors, extracted OTA |
-| settling error at ready (mV) | at most 0.5 | 0.107 | transistors, extracted OTA |
+| settling error at ready (mV) | at most 0.5 | 0.130 | transistors, extracted OTA |
 | whole circuit, 60 Hz against 10 Hz (dB) | at least 30 | 43.85 | transistors, extracted OTA |
 | CMFB phase margin in the ladder (deg) | at least 60 | 88.36 | transistors, extracted OTA |
 | bias start-up to 2% (ms) | at most 20 | 1.141 | transistors, extracted OTA |
