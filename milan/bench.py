@@ -218,9 +218,9 @@ cln outn 0 2p
 """
 
 
-def fixture(corner, code, en=True, hold=False):
+def fixture(corner, code, en=True, hold=False, source="dc 0 ac 1"):
     """The core with its supplies, a differential source through 10 kohm a side, and 2 pF a side."""
-    return supplies(corner) + f"""vsig sig 0 dc 0 ac 1
+    return supplies(corner) + f"""vsig sig 0 {source}
 {enable(corner, en)}vhcm hold_cm_n 0 {0 if hold else corner.vddd}
 vhdm hold_dm_n 0 {0 if hold else corner.vddd}
 """ + driven_core(corner, code)
@@ -403,8 +403,7 @@ def settled_output(corner, code):
 
     A value read late in the wake transient would take in whatever slow ringing is left then.
     """
-    deck = preamble(corner, "MILAN settled output") + fixture(corner, code).replace(
-        "vsig sig 0 dc 0 ac 1", f"vsig sig 0 dc {WAKE_INPUT}")
+    deck = preamble(corner, "MILAN settled output") + fixture(corner, code, source=f"dc {WAKE_INPUT}")
     deck += f""".control
 {OP_PRINT}let settled_mv = (v(outp) - v(outn)) * 1e3
 echo "settled_mv = $&settled_mv"
