@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import measure, netlist, spice
-from .bench import NODE_LOADS, ROOT, Corner, bias_only, preamble, trim
+from .bench import NODE_LOADS, OUTCM_LIMIT_MV, ROOT, Corner, bias_only, preamble, trim
 
 # Newton stalled at ss, 0 C and ff, 70 C on the cell with every doublet finger at 5u, even from
 # these nodesets, and met the operating point with a current tolerance of 1 pA. The branches
@@ -17,7 +17,6 @@ LOADS = {"n5": (NODE_LOADS["n5"], "2p"), "n1": (NODE_LOADS["n1"], None)}
 # This configuration's netlist holds the extracted OTA alone. The trim search and the loop deck
 # take these leaf cells from their schematics, and the ladder and core through preamble.
 SCHEMATICS = ("milan_bias", "milan_shift", "milan_reset")
-OUTCM_LIMIT_MV = 50.0
 
 # START POINT
 # Below vdd for vbp and the cmfb node, above vcm for the outputs, as settled at ff, 70 C.
